@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CONFIG := signoff/timebase.toml
+SIM_DIR := build/signoff/timebase.sim.osc/spec/osc/tt
+
+.PHONY: sim check test signoff tables plots clean
+
+sim:
+	signoff sim $(CONFIG) osc --corner tt
+	$(PYTHON) tools/plot_osc.py $(SIM_DIR)/osc.txt build/osc_tt.png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff
+
+tables:
+	$(PYTHON) tools/gmid.py
+	$(PYTHON) tools/gmid_lookup.py
+
+plots: sim
+	cp build/osc_tt.png doc/plots/osc_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+loop delay: comparator and switches, RAMP forced at the ramp's own slope
+.include spice/bias.spice
+.include spice/divider.spice
+.include spice/comparator.spice
+.include spice/switches.spice
+
+.param slope=2.0 supply={vdd}
+.param top={0.4*supply+0.06} bottom={0.4*supply-0.30}
+.param rise_time={(top-bottom)/(slope*1e6)}
+
+Vsupply VDD 0 {supply}
+Vpd PD 0 0
+Vpdb PDB 0 {supply}
+Vt5 TRIM5 0 {supply}
+Vt0 TRIM0 0 0
+Vt1 TRIM1 0 0
+Vt2 TRIM2 0 0
+Vt3 TRIM3 0 0
+Vt4 TRIM4 0 0
+
+Xbias VDD 0 PD PDB VBN VBNC VBP VBPC bias
+Xdivider VDD 0 PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTH divider
+Xcomparator VDD 0 PD PDB VBP VBPC VBN RAMP VTH CMP CMPB comparator
+Xswitches VDD 0 PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH switches
+
+* RAMP forced through 100 ohm, its source current shows when the switches reverse
+Vramp ramp_src 0 pwl(0 {bottom} 1u {bottom} {1u+rise_time} {top} {1u+2*rise_time} {bottom})
+Rramp ramp_src RAMP 100
+Cclk_load CMP 0 5f
+
+.option method=gear
+.tran 0.2n {1.2u+2*rise_time}
+.meas tran cross_up when v(RAMP)=v(VTH) rise=1 td=0.9u
+.meas tran flip_up when i(Vramp)=0 fall=1 td=0.9u
+.meas tran cross_down when v(RAMP)=v(VTH) fall=1 td=0.9u
+.meas tran flip_down when i(Vramp)=0 rise=1 td={1.01u+rise_time}
+.meas tran delay_rise_ns param='(flip_up-cross_up)*1e9'
+.meas tran delay_fall_ns param='(flip_down-cross_down)*1e9'
+.meas tran loop_d_ns param='2*(delay_rise_ns+delay_fall_ns)'
+.end

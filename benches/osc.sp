@@ -1,0 +1,16 @@
+osc: mid code, 5 us from enable
+.include spice/timebase.spice
+.include benches/harness.inc
+
+Vsupply vsrc 0 {vdd}
+Ven en_src 0 pwl(0 0 100n 0 105n {vdd})
+
+.tran 1n 5.1u
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vdd) v(xdut.ramp) v(xdut.vth)
+run
+wrdata osc.txt v(clk) v(vdd) v(xdut.ramp) v(xdut.vth)
+.endc
+.end

@@ -1,0 +1,87 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first cut, with its cause and the fix that went in.
+Figures come from the block benches under ``benches/blocks`` (schematic) unless an entry says otherwise.
+
+Bias
+----
+
+VBNC generator could not start
+   The first VBNC generator took its current from VBP. The VBN and VBP references both need VBNC before
+   they conduct, so the loop had a second zero-current state that the start-up did not cover. VBNC is now
+   fed from a copy of the beta-multiplier core current.
+
+Slow recovery from power-down
+   288 fF of decoupling on the core gates stored the start-up overshoot and stretched recovery to
+   0.52 to 0.74 us. The core gates now carry 50 fF, and the four bias lines keep their 290 fF each.
+
+VBP settled too slowly at ss, -40 C
+   VBP carries about 3 pF of PMOS unit gates. A single diode-connected reference unit gave a 75 ns time
+   constant and 0.69 us of settling. The reference now has two units, and the start-up also pulls VBP
+   down, which brings settling to 0.42 us.
+
+VBPC starved the PMOS reference
+   A 1 uA sink slews VBPC down slowly after power-down, so the reference cascode starved, VBP undershot and
+   the PMOS loads overshot to twice their current. The start node now pulls VBPC down as well
+   (XMstartvbpc).
+
+Bias generator over its current budget
+   Two VBP reference units put the bias block at 13.8 uA at tt against a 13 uA share. Halving the cascode
+   generator currents met the share but slowed ss, -40 C settling to 0.67 us, so it was not kept. The IP's
+   120 uA limit is unaffected.
+
+Power-down current read from trapezoidal ringing
+   The trapezoidal integrator rang by about 47 nA on the power-down supply current, which hides a
+   nanoampere figure. The bias bench uses ``method=gear``.
+
+Current switches
+----------------
+
+Trapezoidal ringing at the CMP edges
+   The current of the source holding RAMP alternated by 500 uA at each CMP edge. The switch benches use
+   ``method=gear``.
+
+Bias decoupling started empty under ``uic``
+   With ``uic`` the bias line capacitors began at 0 V, the PMOS source came up fully on and drove RAMP to
+   1 V. The ramp bench dropped ``uic`` and holds RAMP with ``.ic`` through the operating point.
+
+Dump follower parked the cascode drain too high
+   At W=1 L=0.15 the NMOS dump follower held the discharge cascode drain 0.25 to 0.43 V above the upper
+   trip point, and the drain's charge went into RAMP at each discharge start (1.8 fC at tt, 3.0 fC at
+   ff, 105 C). At W=0.42 L=1 it parks the drain near the trip point and the charge is 0.4 fC at tt.
+
+``temper`` rejected in ``.param``
+   ngspice 45 does not accept ``temper`` in a ``.param`` expression. The stand-in bias's temperature law
+   is a B-source.
+
+False settled error after a rail step at ff, 105 C
+   The first step bench compared the current at two different points of the ramp, and the load on RAMP
+   changes along the ramp at ff, 105 C, so it showed a 0.19% settled change in I_C that was not there.
+   The bench now compares the same point of the previous ramp.
+
+Comparator
+----------
+
+Weak low-side clamp let X run away
+   With the low-side swing clamp at W=4 the first-stage node X rose to 1.0 V before the rising decision,
+   so the first stage still rested near a rail. The clamp is W=16.
+
+Second stage at a higher current density than the mirror load
+   XM6 ran at a higher current density than the diode XM3, which gave 6.3 mV of systematic offset. At
+   2 mV/ns that split the decisions into 4.2 ns rising and 18.4 ns falling. Matching both at 2 uA/um
+   brought the offset to 0.9 mV.
+
+Diode loads on both sides were too slow
+   A first stage with diode loads on both sides has a gain of only gm1/gm3, tiny on a slow ramp, and the
+   rising decision took 24 ns. That topology was dropped for the mirror load with swing clamps.
+
+First stage at a rail without clamps
+   Without the clamps X rests near 0.05 V or 1.0 V between decisions and each decision takes about
+   10 ns, because X must slew most of the supply first.
+
+Pair near triode at the lower trip point, ff, 105 C, 1.62 V
+   At the lower trip point (about 0.40 V) the common source is only one lvt VSG above the input while the
+   pair's drains sit at an NMOS VGS, so the pair nears triode, the first stage's gain collapses and the
+   falling decision slows from 7.1 to 9.9 ns between 1.98 and 1.62 V. D then moves by 6.6 ns across the
+   supply range at ff, 105 C, against the 0.85 ns that the 1% supply limit leaves.

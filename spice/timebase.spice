@@ -1,0 +1,20 @@
+* 5 MHz trimmed relaxation oscillator
+.subckt timebase VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK
+
+Xbias VDD VSS PD PDB VBN VBNC VBP VBPC bias
+Xdivider VDD VSS PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTH divider
+Xcomparator VDD VSS PD PDB VBP VBPC VBN RAMP VTH CMP CMPB comparator
+Xswitches VDD VSS PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH switches
+Xenable VDD VSS EN CMP PD PDB CLK enable
+
+* timing capacitor, 0.4 of C_T to VDD with the RAMP parasitics counted
+* top plates on RAMP so the bottom plates' substrate capacitance sits on the rails
+XCup RAMP VDD sky130_fd_pr__cap_mim_m3_1 w=15.55 l=20
+XCdn RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=23.45 l=20
+
+* estimated wire loads
+Cw_ramp RAMP VSS 4f
+Cw_cmp CMP VSS 4f
+Cw_cmpb CMPB VSS 3f
+
+.ends timebase

@@ -1,0 +1,134 @@
+"""Figures of the oscillator benches, printed as 'name = value' for signoff.
+
+Each subcommand reads the waveforms that its deck wrote with wrdata in the run folder
+($SIGNOFF_DIR, or --dir) and prints its figures. A figure that cannot be measured is not
+printed, and the command exits non-zero.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waveform import (MeasurementError, first_settled_edge, frequency_duty, level_crossing,
+                       mean_between, peak_period_deviation, read_wrdata, edges)
+
+SUPPLIES = [1.62, 1.71, 1.80, 1.89, 1.98]
+SUPPLY_CODES = [0, 15, 32, 63]
+
+
+FIGURES = []
+
+
+def figure(name, value):
+    """Hold a figure back until the whole bench has been measured."""
+    FIGURES.append((name, value))
+
+
+def supply_level(wave, column="v(vdd)"):
+    """Settled supply at the IP's pin, from the last tenth of the run."""
+    values = wave[column]
+    return float(np.mean(values[int(0.9 * len(values)):]))
+
+
+def clock_frequency(path):
+    wave = read_wrdata(path)
+    vdd = supply_level(wave)
+    freq, duty = frequency_duty(wave.time, wave["v(clk)"], vdd)
+    return freq, duty, vdd
+
+
+def osc(run_dir):
+    freq, duty, _ = clock_frequency(run_dir / "osc.txt")
+    figure("freq_mhz", freq / 1e6)
+    figure("duty_pct", 100 * duty)
+
+
+def supply(run_dir):
+    worst = None
+    for code in SUPPLY_CODES:
+        freqs = {}
+        for level in SUPPLIES:
+            freqs[level] = clock_frequency(run_dir / f"supply_c{code}_v{level:.2f}.txt")[0]
+        span = (max(freqs.values()) - min(freqs.values())) / freqs[1.80] * 100
+        figure(f"freq_change_c{code}_pct", span)
+        worst = span if worst is None else max(worst, span)
+    figure("freq_change_pct", worst)
+
+
+def ripple(run_dir, ripple_start):
+    wave = read_wrdata(run_dir / "ripple.txt")
+    vdd = float(np.mean(wave["v(vdd)"]))
+    clock = wave["v(clk)"]
+    rising, _ = edges(wave.time, clock, vdd)
+    before = rising[rising < ripple_start]
+    if len(before) < 9:
+        raise MeasurementError(f"{len(before)} rising edges before the ripple, 9 needed")
+    reference = (before[-1] - before[-9]) / 8
+    deviation = peak_period_deviation(wave.time, clock, vdd, reference, cycles=40, start=ripple_start)
+    figure("reference_period_ns", reference * 1e9)
+    figure("period_dev_pct", 100 * deviation)
+
+
+def enable(run_dir):
+    wave = read_wrdata(run_dir / "enable.txt")
+    vdd = supply_level(wave)
+    t_enable = level_crossing(wave.time, wave["v(en)"], vdd / 2, rising=True)
+    edge = first_settled_edge(wave.time, wave["v(clk)"], vdd, after=t_enable)
+    figure("first_edge_us", (edge - t_enable) * 1e6)
+
+
+def powerup(run_dir):
+    wave = read_wrdata(run_dir / "powerup.txt")
+    vdd = supply_level(wave)
+    t_supply = level_crossing(wave.time, wave["v(vdd)"], 0.9 * vdd, rising=True)
+    clock = wave["v(clk)"]
+    edge = first_settled_edge(wave.time, clock, vdd, after=t_supply)
+    figure("first_edge_us", (edge - t_supply) * 1e6)
+    rising, _ = edges(wave.time, clock, vdd)
+    if len(rising) < 9:
+        raise MeasurementError("too few cycles for the settled current")
+    figure("run_ua", -mean_between(wave.time, wave["i(vsupply)"], rising[-9], rising[-1]) * 1e6)
+    figure("startup_leg_na", abs(float(np.mean(wave["startup"][-50:]))) * 1e9)
+
+
+def current(run_dir, pdown_from, pdown_to):
+    wave = read_wrdata(run_dir / "current.txt")
+    vdd = float(np.mean(wave["v(vdd)"][wave.time < pdown_from - 5e-6]))
+    rising, _ = edges(wave.time, wave["v(clk)"], vdd)
+    running = rising[rising < pdown_from - 5e-6]
+    if len(running) < 11:
+        raise MeasurementError(f"{len(running)} rising edges while running, 11 needed")
+    figure("run_ua", -mean_between(wave.time, wave["i(vsupply)"], running[-11], running[-1]) * 1e6)
+    figure("pdown_na", -mean_between(wave.time, wave["i(vsupply)"], pdown_from, pdown_to) * 1e9)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["osc", "supply", "ripple", "enable", "powerup", "current"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--ripple-start", type=float, default=3.5e-6)
+    parser.add_argument("--pdown-from", type=float, default=10.6e-6)
+    parser.add_argument("--pdown-to", type=float, default=11.6e-6)
+    args = parser.parse_args(argv)
+    run_dir = Path(args.dir)
+    FIGURES.clear()
+    try:
+        if args.bench == "ripple":
+            ripple(run_dir, args.ripple_start)
+        elif args.bench == "current":
+            current(run_dir, args.pdown_from, args.pdown_to)
+        else:
+            globals()[args.bench](run_dir)
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in FIGURES:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

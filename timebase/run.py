@@ -1,0 +1,77 @@
+"""Oscillator runs for the command benches, on signoff's header and netlist."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waveform import MeasurementError, frequency_duty, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_header(path, temp=None):
+    """signoff's model header, with its temperature replaced where asked."""
+    text = Path(path).read_text()
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+        if count != 1:
+            raise SimulationError(f"{path}: expected one .temp line, found {count}")
+    return text
+
+
+def oscillator_deck(header, netlist, code, supply, stop="5.1u"):
+    return "\n".join([
+        f"oscillator at code {code}",
+        header,
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "spice" / "timebase.spice"}"',
+        f'.include "{ROOT / "benches" / "harness.inc"}"',
+        f".param code={code}",
+        f"Vsupply vsrc 0 {supply}",
+        f"Ven en_src 0 pwl(0 0 100n 0 105n {supply})",
+        f".tran 1n {stop}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(clk) v(vdd)",
+        "run",
+        "wrdata clock.txt v(clk) v(vdd)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run_deck(deck, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / "run.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or re.search(r"(?mi)^\s*error", proc.stdout + proc.stderr):
+        raise SimulationError(f"ngspice failed in {folder}")
+    return folder
+
+
+def frequency(header, netlist, code, supply, folder):
+    """Settled frequency at one trim code, in Hz."""
+    run_deck(oscillator_deck(header, netlist, code, supply), folder)
+    wave = read_wrdata(Path(folder) / "clock.txt")
+    try:
+        freq, _ = frequency_duty(wave.time, wave["v(clk)"], supply)
+    except MeasurementError as error:
+        raise SimulationError(f"code {code}: {error}") from None
+    return freq
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
