@@ -2,10 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/timebase.toml
 SIM_DIR := build/signoff/timebase.sim.osc/spec/osc/tt
 
-.PHONY: sim check test signoff tables plots clean
+.PHONY: sim check test signoff tables plots review results clean
 
 sim:
-	signoff sim $(CONFIG) osc --corner tt
+	signoff sim $(CONFIG) osc --corner tt --samples 0
 	$(PYTHON) tools/plot_osc.py $(SIM_DIR)/osc.txt build/osc_tt.png
 
 test:
@@ -19,9 +19,16 @@ check: test signoff
 tables:
 	$(PYTHON) tools/gmid.py
 	$(PYTHON) tools/gmid_lookup.py
+	$(PYTHON) tools/delay_table.py
 
 plots: sim
 	cp build/osc_tt.png doc/plots/osc_tt.png
 
 clean:
 	rm -rf build
+
+review:
+	$(PYTHON) tools/review.py
+
+results:
+	$(PYTHON) tools/results_table.py

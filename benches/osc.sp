@@ -9,8 +9,8 @@ Ven en_src 0 pwl(0 0 100n 0 105n {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vdd) v(xdut.ramp) v(xdut.vth)
+save v(clk) v(vdd) v(xdut.ramp) v(xdut.vth) i(vsupply)
 run
-wrdata osc.txt v(clk) v(vdd) v(xdut.ramp) v(xdut.vth)
+wrdata osc.txt v(clk) v(vdd) v(xdut.ramp) v(xdut.vth) i(vsupply)
 .endc
 .end

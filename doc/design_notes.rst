@@ -27,9 +27,9 @@ VBPC starved the PMOS reference
    (XMstartvbpc).
 
 Bias generator over its current budget
-   Two VBP reference units put the bias block at 13.8 uA at tt against a 13 uA share. Halving the cascode
-   generator currents met the share but slowed ss, -40 C settling to 0.67 us, so it was not kept. The IP's
-   120 uA limit is unaffected.
+   Two VBP reference units put the first bias block at 13.8 uA at tt against a 13 uA share, and the
+   cascoded core brings it to 14.9 uA. Halving the cascode generator currents met the share but slowed
+   ss, -40 C settling to 0.67 us, so it was not kept. The IP's 120 uA limit is unaffected.
 
 Power-down current read from trapezoidal ringing
    The trapezoidal integrator rang by about 47 nA on the power-down supply current, which hides a
@@ -85,3 +85,47 @@ Pair near triode at the lower trip point, ff, 105 C, 1.62 V
    pair's drains sit at an NMOS VGS, so the pair nears triode, the first stage's gain collapses and the
    falling decision slows from 7.1 to 9.9 ns between 1.98 and 1.62 V. D then moves by 6.6 ns across the
    supply range at ff, 105 C, against the 0.85 ns that the 1% supply limit leaves.
+
+Bias currents moved after a rail step
+   In the whole oscillator a 50 mV, 1 ns step on VDD left VBP 1 to 2 mV behind VDD and lifted VBN by 1 to
+   2 mV for about 100 ns, so I_C, I_D and I_H rose by 2 to 3% within a period and the ripple row missed.
+   The cause is inside the beta-multiplier core: the overlap capacitance of the eight K-side devices and
+   the mirror's drain couple the step between the core gates, and the loop's positive feedback amplifies
+   it. The uncascoded core also gives 11%/V of DC supply dependence. Cascoding the core and the reference
+   feeds cut the step error to 0.3 to 0.7% and the DC dependence to about 1%/V.
+
+Cascoded core did not start
+   With the core cascodes biased from VBNC and VBPC, which are made from the core current, the all-off
+   state is stable once the start pulse ends. The cascoded core stayed at 30 nA after a 10 us supply ramp
+   at every corner. The core cascodes now take their gates from two lines of their own, each a long
+   narrow diode fed by half a core branch, and the reference feeds no longer use VBPC, so the core does
+   not depend on its own outputs. It starts from a 10 us and a 100 us ramp and from a power-down pulse
+   at a low supply.
+
+Slow recovery of the cascoded lines after power-down
+   The start leg pulled VBPC to 0.07 V and the resistor-fed VBPC generator brought it back with a 0.5 us
+   time constant, and VBNC slewed on 1 uA so the VBN reference starved and VBN overshot to 1.0 V. The
+   cascode generators are now plain diodes without resistors, a follower lifts VBNC while the start node
+   is high, and wider start devices pull VBP and VBPC. Settling after power-down is 0.47 us at ss, -40 C.
+
+Core cascode gates starved the core at ss, -40 C
+   A short core cascode gate diode left the core PMOS drain 0.11 V below VDD, which cost 5% of current
+   and gave 6.7%/V of supply dependence at ss, -40 C. A W=0.42 L=8 diode gives 0.23 V.
+
+Folded first stage traded one corner for another
+   A second comparator with the pair folded into low-voltage NMOS sinks gave the pair its headroom at
+   the lower trip point and cut the supply change of D at ff, 105 C from 6.65 to 3.82 ns. The same
+   change raised it from 0.15 to 1.31 ns at tt and from 0.93 to 1.19 ns at ss, -40 C, because the
+   second stage's output now swings from a VDD-referred clamp to the inverter's trip point. It was not
+   taken into the top level. A first inverter whose trip is set by a current ratio is the next step.
+
+Oscillator
+----------
+
+Ripple concentrated at the falling decision
+   With the cascoded bias the rail-step error of RAMP minus VTH fell from 4.8 mV to 0.6 mV at tt, yet
+   ripple still reached 1.58% at 2.9 MHz. A scan of one 50 mV step across the period showed that a step
+   anywhere in the charge or discharge phase moves the period by at most 0.24%, but a step at the falling
+   decision moves it by 0.82%. At the lower trip point the comparator's pair is near triode and turns the
+   common-mode step into a differential error. This is open, with the comparator's supply change of D at
+   ff, 105 C, which has the same cause.

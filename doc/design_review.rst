@@ -56,8 +56,9 @@ that covers it now. Results quoted here are schematic figures from the named run
      - The start-up figures pass on a broken oscillator. With the comparator inputs swapped CLK sticks
        high and reads as an early edge. A start-up leg left on moves neither frequency nor duty.
      - Lets enable_time and powerup_time pass falsely
-     - An edge counts only if it starts four periods within 5% of the settled period. powerup also
-       prints the settled supply current and the start-up leg's current.
+     - An edge counts only if it starts four periods within 5% of the settled period. A clock that
+       never settles reads as the run's length after enable, a lower bound that fails the row. powerup
+       also prints the settled supply current and the start-up leg's current.
      - The planted fault ``tests/faults/swapped_comparator_inputs.patch`` must fail enable_time, and
        ``tests/test_bench.py`` has the stuck-high case.
    * - 7

@@ -21,16 +21,18 @@ def write_clock(path, time, value, **extra):
 
 def test_osc_prints_frequency_and_duty(tmp_path, capsys):
     time, value = square(4.72e6, 0.47, cycles=12, first_rise=900e-9)
-    write_clock(tmp_path / "osc.txt", time, value)
+    supply = np.where(value > VDD / 2, -70e-6, -50e-6)
+    write_clock(tmp_path / "osc.txt", time, value, **{"i(vsupply)": supply})
     assert bench.main(["osc", "--dir", str(tmp_path)]) == 0
     found = figures(capsys.readouterr().out)
     assert found["freq_mhz"] == pytest.approx(4.72, rel=1e-4)
     assert found["duty_pct"] == pytest.approx(47.0, abs=0.1)
+    assert found["run_ua"] == pytest.approx(0.47 * 70 + 0.53 * 50, rel=2e-3)
 
 
 def test_osc_with_too_few_cycles_prints_nothing(tmp_path, capsys):
     time, value = square(4.72e6, 0.5, cycles=8, first_rise=900e-9)
-    write_clock(tmp_path / "osc.txt", time, value)
+    write_clock(tmp_path / "osc.txt", time, value, **{"i(vsupply)": np.full_like(time, -60e-6)})
     assert bench.main(["osc", "--dir", str(tmp_path)]) == 1
     assert figures(capsys.readouterr().out) == {}
 
@@ -46,7 +48,7 @@ def test_supply_reports_the_worst_code(tmp_path, capsys, worst_code):
         spread = 0.02 if code == worst_code else 0.005
         for level in bench.SUPPLIES:
             freq = 4.7e6 * (1 + spread * (level - 1.80) / 0.36)
-            time, value = square(freq, 0.5, cycles=10, first_rise=500e-9)
+            time, value = square(freq, 0.5, cycles=10, first_rise=500e-9, step=0.2e-9)
             write_clock(tmp_path / f"supply_c{code}_v{level:.2f}.txt", time, value)
     assert bench.main(["supply", "--dir", str(tmp_path)]) == 0
     found = figures(capsys.readouterr().out)
@@ -77,11 +79,19 @@ def test_enable_time_from_the_enable_crossing(tmp_path, capsys):
     assert found["first_edge_us"] == pytest.approx((1.2e-6 + 300e-9 + 0.4e-9 - 300e-9) * 1e6, abs=2e-4)
 
 
-def test_enable_with_clock_stuck_high_fails(tmp_path, capsys):
+def test_enable_with_clock_stuck_high_reads_past_the_run(tmp_path, capsys):
     time = np.arange(0, 5e-6, 0.1e-9)
     value = np.where(time > 0.4e-6, VDD, 0.0)
     enable = np.where(time > 300e-9, VDD, 0.0)
     write_clock(tmp_path / "enable.txt", time, value, **{"v(en)": enable})
+    assert bench.main(["enable", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["first_edge_us"] == pytest.approx(time[-1] * 1e6 - 0.3, abs=1e-3)
+    assert found["first_edge_us"] > 2.0
+
+
+def test_enable_with_a_short_waveform_fails(tmp_path, capsys):
+    (tmp_path / "enable.txt").write_text("time v(clk) v(vdd) v(en)\n0 0 1.8 0\n")
     assert bench.main(["enable", "--dir", str(tmp_path)]) == 1
     assert figures(capsys.readouterr().out) == {}
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import (MeasurementError, first_settled_edge, frequency_duty, level_crossing,
+from .waveform import (MeasurementError, NotSettled, first_settled_edge, frequency_duty, level_crossing,
                        mean_between, peak_period_deviation, read_wrdata, edges)
 
 SUPPLIES = [1.62, 1.71, 1.80, 1.89, 1.98]
@@ -41,9 +41,14 @@ def clock_frequency(path):
 
 
 def osc(run_dir):
-    freq, duty, _ = clock_frequency(run_dir / "osc.txt")
+    wave = read_wrdata(run_dir / "osc.txt")
+    vdd = supply_level(wave)
+    clock = wave["v(clk)"]
+    freq, duty = frequency_duty(wave.time, clock, vdd)
+    rising, _ = edges(wave.time, clock, vdd)
     figure("freq_mhz", freq / 1e6)
     figure("duty_pct", 100 * duty)
+    figure("run_ua", -mean_between(wave.time, wave["i(vsupply)"], rising[-9], rising[-1]) * 1e6)
 
 
 def supply(run_dir):
@@ -72,11 +77,24 @@ def ripple(run_dir, ripple_start):
     figure("period_dev_pct", 100 * deviation)
 
 
+def settled_edge_after(wave, clock, vdd, start):
+    """First settled edge after start, or the end of the run when the clock never settles.
+
+    A clock that is stuck or never reaches a steady period has no first edge inside the run, so
+    the run's length after start is a lower bound on the figure, and it is printed as such.
+    """
+    try:
+        return first_settled_edge(wave.time, clock, vdd, after=start)
+    except NotSettled as error:
+        print(f"# no settled edge within the run ({error}): the figure is a lower bound")
+        return float(wave.time[-1])
+
+
 def enable(run_dir):
     wave = read_wrdata(run_dir / "enable.txt")
     vdd = supply_level(wave)
     t_enable = level_crossing(wave.time, wave["v(en)"], vdd / 2, rising=True)
-    edge = first_settled_edge(wave.time, wave["v(clk)"], vdd, after=t_enable)
+    edge = settled_edge_after(wave, wave["v(clk)"], vdd, t_enable)
     figure("first_edge_us", (edge - t_enable) * 1e6)
 
 
@@ -85,7 +103,7 @@ def powerup(run_dir):
     vdd = supply_level(wave)
     t_supply = level_crossing(wave.time, wave["v(vdd)"], 0.9 * vdd, rising=True)
     clock = wave["v(clk)"]
-    edge = first_settled_edge(wave.time, clock, vdd, after=t_supply)
+    edge = settled_edge_after(wave, clock, vdd, t_supply)
     figure("first_edge_us", (edge - t_supply) * 1e6)
     rising, _ = edges(wave.time, clock, vdd)
     if len(rising) < 9:

@@ -14,6 +14,10 @@ class MeasurementError(ValueError):
     """The waveform is missing, garbled or holds fewer cycles than the measurement needs."""
 
 
+class NotSettled(MeasurementError):
+    """A valid waveform whose clock never settles within the run."""
+
+
 @dataclass
 class Waveform:
     time: np.ndarray
@@ -75,22 +79,26 @@ def edges(time, value, vdd, level=0.5):
     """
     if vdd <= 0:
         raise MeasurementError("supply must be positive")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
     low, high, mid = LOW_FRACTION * vdd, HIGH_FRACTION * vdd, level * vdd
+    marks = np.where(value >= high, 1, np.where(value <= low, -1, 0))
+    marked = np.nonzero(marks)[0]
+    states = marks[marked]
+    changes = np.nonzero(np.diff(states))[0] + 1
+    before, after = value[:-1], value[1:]
+    crossing = ((before - mid) * (after - mid) <= 0) & (before != after)
+    up = np.nonzero(crossing & (after > before))[0] + 1
+    down = np.nonzero(crossing & (after < before))[0] + 1
     rising, falling = [], []
-    state = None
-    last_mid = None
-    for index in range(1, len(time)):
-        before, after = value[index - 1], value[index]
-        if (before - mid) * (after - mid) <= 0 and before != after:
-            last_mid = (index, after > before)
-        if state != "high" and after >= high:
-            if state == "low" and last_mid and last_mid[1]:
-                rising.append(_crossing(time, value, last_mid[0], mid))
-            state = "high"
-        elif state != "low" and after <= low:
-            if state == "high" and last_mid and not last_mid[1]:
-                falling.append(_crossing(time, value, last_mid[0], mid))
-            state = "low"
+    for position in changes:
+        sample = marked[position]
+        candidates = up if states[position] == 1 else down
+        found = np.searchsorted(candidates, sample, side="right") - 1
+        if found < 0 or candidates[found] <= marked[position - 1]:
+            continue
+        edge = _crossing(time, value, candidates[found], mid)
+        (rising if states[position] == 1 else falling).append(edge)
     return np.array(rising), np.array(falling)
 
 
@@ -133,7 +141,7 @@ def first_settled_edge(time, value, vdd, after=0.0, tolerance=0.05, following=4,
     each within tolerance of the settled period (the mean of the last settled_cycles periods)."""
     rising, _ = edges(time, value, vdd, level=HIGH_FRACTION)
     if len(rising) < settled_cycles + 1:
-        raise MeasurementError(f"{len(rising)} rising edges, {settled_cycles + 1} needed to settle")
+        raise NotSettled(f"{len(rising)} rising edges, {settled_cycles + 1} needed to settle")
     settled = (rising[-1] - rising[-(settled_cycles + 1)]) / settled_cycles
     each = np.diff(rising)
     for index, edge in enumerate(rising):
@@ -142,7 +150,7 @@ def first_settled_edge(time, value, vdd, after=0.0, tolerance=0.05, following=4,
         window = each[index:index + following]
         if np.all(np.abs(window - settled) <= tolerance * settled):
             return float(edge)
-    raise MeasurementError("no edge starts enough settled periods")
+    raise NotSettled("no edge starts enough settled periods")
 
 
 def level_crossing(time, value, level, rising=True, after=0.0):

@@ -83,10 +83,10 @@ meas tran vstart_run find v(xbias.start) at=24.95u
 let ratio_low = ip2/in1
 let ratio_high = ip1/in3
 print ratio_low ratio_high
-meas tran tn_hi when in_05={1.01*in2} cross=last from=9u to=24.9u
-meas tran tn_lo when in_05={0.99*in2} cross=last from=9u to=24.9u
-meas tran tp_hi when ip_10={1.01*ip1} cross=last from=9u to=24.9u
-meas tran tp_lo when ip_10={0.99*ip1} cross=last from=9u to=24.9u
+meas tran tn_hi when in_05={1.01*in2} cross=last from=0.1u to=24.9u
+meas tran tn_lo when in_05={0.99*in2} cross=last from=0.1u to=24.9u
+meas tran tp_hi when ip_10={1.01*ip1} cross=last from=0.1u to=24.9u
+meas tran tp_lo when ip_10={0.99*ip1} cross=last from=0.1u to=24.9u
 
 wrdata powerup.txt in_05 ip_10 i(vbias) v(vbn) v(vbp) v(vdd) v(xbias.start)
 .endc

@@ -60,7 +60,7 @@ Vpmid vdd dpmid 0.9
 .option method=gear
 
 .control
-save i(vbias) i(vn1) i(vn2) i(vn3) i(vp1) i(vp2) v(vdd) v(vbn) v(vbnc) v(vbp) v(vbpc) v(xn2.mid) v(xp1.mid) v(xbias.start) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+save i(vbias) i(vn1) i(vn2) i(vn3) i(vp1) i(vp2) v(vdd) v(vbn) v(vbnc) v(vbp) v(vbpc) v(xn2.mid) v(xp1.mid) v(xbias.start) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] v(xbias.core_kd) v(xbias.core_pd) v(xbias.core_src) v(xbias.core_nc) v(xbias.core_pc) v(xbias.core_gp) v(xbias.core_gn)
 tran 1n 10u 0 5n
 let in_03 = -i(vn1)
 let in_05 = -i(vn2)
@@ -82,6 +82,10 @@ meas tran vbpc_run find v(vbpc) at=6u
 meas tran vnmid_run find v(xn2.mid) at=6u
 meas tran vpmid_run find v(xp1.mid) at=6u
 meas tran vstart_run find v(xbias.start) at=6u
+meas tran vkd_run find v(xbias.core_kd) at=6u
+meas tran vsrc_run find v(xbias.core_src) at=6u
+meas tran vpd_run find v(xbias.core_pd) at=6u
+meas tran vgp_run find v(xbias.core_gp) at=6u
 let ratio_low = ip2/in1
 let ratio_high = ip1/in3
 print ratio_low ratio_high
@@ -93,6 +97,6 @@ meas tran tp_lo when ip_10={0.99*ip1} cross=last from=2u to=5.9u
 meas tran idd_pd avg i(vbias) from=9u to=10u
 meas tran vbn_pd find v(vbn) at=9.95u
 meas tran vbp_pd find v(vbp) at=9.95u
-wrdata pd_release.txt in_05 ip_10 i(vbias) v(vbn) v(vbp) v(vbpc) v(vbnc)
+wrdata pd_release.txt in_05 ip_10 v(xbias.start) v(vbn) v(vbp) v(vbpc) v(vbnc) v(xbias.core_gp) v(xbias.core_gn) v(xbias.core_nc) v(xbias.core_pc)
 .endc
 .end

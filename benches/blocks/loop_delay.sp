@@ -9,8 +9,9 @@ loop delay: comparator and switches, RAMP forced at the ramp's own slope
 .param rise_time={(top-bottom)/(slope*1e6)}
 
 Vsupply VDD 0 {supply}
-Vpd PD 0 0
-Vpdb PDB 0 {supply}
+* released from power-down, so the bias starts as it does in the part
+Vpd PD 0 pwl(0 {supply} 100n {supply} 105n 0)
+Vpdb PDB 0 pwl(0 0 100n 0 105n {supply})
 Vt5 TRIM5 0 {supply}
 Vt0 TRIM0 0 0
 Vt1 TRIM1 0 0
@@ -31,7 +32,7 @@ Cclk_load CMP 0 5f
 .option method=gear
 .tran 0.2n {1.2u+2*rise_time}
 .meas tran cross_up when v(RAMP)=v(VTH) rise=1 td=0.9u
-.meas tran flip_up when i(Vramp)=0 fall=1 td=0.9u
+.meas tran flip_up when i(Vramp)=0 fall=1 td={1u+0.5*rise_time}
 .meas tran cross_down when v(RAMP)=v(VTH) fall=1 td=0.9u
 .meas tran flip_down when i(Vramp)=0 rise=1 td={1.01u+rise_time}
 .meas tran delay_rise_ns param='(flip_up-cross_up)*1e9'
