@@ -91,3 +91,67 @@ that covers it now. Results quoted here are schematic figures from the named run
      - The model must take the step division of RAMP and VTH and the delay and currents against VDD
        from block benches, and be compared with the transistors at one ripple frequency.
      - Not built yet. The model and its ripple comparison are on the pending list.
+
+Review runs
+-----------
+
+``make review`` runs the cases above that the first cut can show, outside CI, and writes
+``build/review/review.txt``. The figures below are from that run on the schematic.
+
+Input range (case 1)
+   At ss, -40 C, 1.62 V the tail current stays at 12.77 uA from 0.30 to 0.80 V of common mode and is
+   12.74 uA at 0.85 V. The tail cascode keeps 101 mV of margin at 0.698 V. The offset at 0.648 V is
+   0.9 mV, with no difference between the rising and falling trip points.
+
+Loop delay (case 2)
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Slope (V/us)
+        - D at 1.62 V (ns)
+        - D at 1.98 V (ns)
+        - Change (ns)
+      * - tt
+        - 2.0
+        - 28.69
+        - 29.37
+        - +0.68
+      * - tt
+        - 1.2
+        - 33.96
+        - 34.95
+        - +0.99
+      * - ss_cold
+        - 2.0
+        - 32.55
+        - 32.38
+        - -0.16
+      * - ss_cold
+        - 1.2
+        - 38.56
+        - 38.46
+        - -0.10
+      * - ff_hot
+        - 2.0
+        - 37.47
+        - 31.44
+        - -6.04
+      * - ff_hot
+        - 1.2
+        - 41.38
+        - 36.83
+        - -4.55
+
+   D is 13% of T at tt against the plan's 8%, and its supply change misses 0.4% of T at ff, 105 C
+   (and at tt for the 1.2 V/us slope). Case 2 stays open on the pending list as supply_sensitivity.
+
+Tap and period (case 3)
+   At tt and mid code R_TH is 63.2 kohm and C_T is 1.614 pF, so 2 R_TH C_T is 204.0 ns. The osc period
+   is 218.9 ns, 1.073 times that. VTH drops by 185 mV with a 4.0 ns time constant, which puts C_VTH near
+   64 fF, inside the 160 fF limit.
+
+Rail step (case 7)
+   RAMP minus VTH moves by 0.04 to 1.0 mV after a 50 mV step at tt and ss_cold, read 20, 50 and 100 ns
+   after the step in each phase. The limit of 0.5% of the step is 0.25 mV, so the tracking is not yet
+   met. A step that lands at the falling decision matters more: it moves the period by 0.8% at tt.

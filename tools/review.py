@@ -62,18 +62,19 @@ def tap_and_period():
     rising, _ = edges(wave.time, wave["v(clk)"], 1.8)
     period = (rising[-1] - rising[-9]) / 8
     vth = wave["v(xdut.vth)"]
-    start = rising[-2]
-    window = (wave.time > start) & (wave.time < start + 60e-9)
+    start = rising[-2] - 10e-9
+    window = (wave.time > start) & (wave.time < start + 70e-9)
     drop = vth[window][0] - vth[window]
     settled = drop[-1]
-    tau = np.interp(0.632 * settled, drop, wave.time[window]) - start
+    times = wave.time[window]
+    tau = (np.interp(0.9 * settled, drop, times) - np.interp(0.1 * settled, drop, times)) / np.log(9)
     c_t = float(np.mean(c_ramp)) * 1e-12
     return ["tap and period at tt, mid code:",
             f"  R_TH {r_th / 1e3:.2f} kohm, C_T {c_t * 1e12:.4f} pF (CMP low/high {c_ramp[0]:.4f}/{c_ramp[1]:.4f})",
             f"  2 R_TH C_T {2 * r_th * c_t * 1e9:.1f} ns, osc period {period * 1e9:.1f} ns, "
             f"ratio {period / (2 * r_th * c_t):.3f}",
-            f"  VTH step {settled * 1e3:.1f} mV, 63% in {tau * 1e9:.2f} ns, C_VTH about {tau / r_th * 1e15:.0f} fF "
-            "(includes the I_H switch's own edge)"]
+            f"  VTH step {settled * 1e3:.1f} mV, time constant {tau * 1e9:.2f} ns from its 10-90% time, "
+            f"C_VTH about {tau / r_th * 1e15:.0f} fF"]
 
 
 def rail_step(corner):
