@@ -21,6 +21,9 @@ Xcomparator VDD 0 PD PDB VBP VBPC VBN RAMP VTH CMP CMPB comparator
 Ccmp CMP 0 15f
 
 .option sparse
+* Starting values for the bias lines. Without them the comparator at its trip point and the bias
+* loops converge only through ngspice's transient fallback.
+.nodeset v(VBN)=0.62 v(VBNC)=0.78 v(VBP)={vdd-1.12} v(VBPC)={vdd-1.22}
 .control
 op
 let vstart = v(vth) - 0.01

@@ -33,7 +33,7 @@ Cclk_load CMP 0 5f
 .tran 0.2n {1.2u+2*rise_time}
 .meas tran cross_up when v(RAMP)=v(VTH) rise=1 td=0.9u
 .meas tran flip_up when i(Vramp)=0 fall=1 td={1u+0.5*rise_time}
-.meas tran cross_down when v(RAMP)=v(VTH) fall=1 td=0.9u
+.meas tran cross_down when v(RAMP)=v(VTH) fall=1 td={1u+rise_time}
 .meas tran flip_down when i(Vramp)=0 rise=1 td={1.01u+rise_time}
 .meas tran delay_rise_ns param='(flip_up-cross_up)*1e9'
 .meas tran delay_fall_ns param='(flip_down-cross_down)*1e9'
