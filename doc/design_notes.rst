@@ -119,6 +119,27 @@ Folded first stage traded one corner for another
    second stage's output now swings from a VDD-referred clamp to the inverter's trip point. It was not
    taken into the top level. A first inverter whose trip is set by a current ratio is the next step.
 
+Push-pull second stage made the loop slower
+   A second stage whose output is set by a current balance, with no VDD-referred trip, held the supply
+   change of the loop delay to +0.32, +0.23 and +0.04 ns at tt, ss, -40 C and ff, 105 C. The loop delay
+   itself rose to 40, 49 and 34 ns, and at ss, -40 C that puts the untrimmed frequency at the 3.5 MHz
+   edge of its window. It also put up to 23 fF on VTH. It was not taken into the top level.
+
+Level-shifted mirror traded the delay for the supply change
+   An operating point at the lower trip point, ff, 105 C, 1.62 V, shows the pair with 53 mV of
+   source-drain voltage against a 0.2 V saturation voltage, because its drains sit at a full mirror VGS
+   of 0.65 V. A bypassed res_high_po shift (94 kohm on one 3.2 uA unit, 200 fF across it) between the
+   pair's drains and the mirror gates gives the pair 0.28 V of headroom there. With the Y clamps and a
+   first trip stage referred to VSS as well, the comparator's own supply change fell to 0.4 ns or less
+   at every corner and slope. In the loop it was still +0.98 ns at tt and +1.14 ns at ff, 105 C, the loop
+   delay grew to 50, 59 and 42 ns, and a 50 mV rail step 2 ns before the falling decision moved it by
+   4.1 ns at tt. It was not taken into the top level either. The shift alone, with the original clamps,
+   left +1.58 ns at tt and +2.87 ns at ff, 105 C, because Y then swings between a VDD-referred clamp and
+   a VDD/2 inverter trip.
+
+   With three comparators tried, the supply sensitivity row stays open with its figure until the rest
+   of the specification is built. A shorter decision with a VSS-referred trip is what it needs.
+
 Oscillator
 ----------
 

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Writes the README's results table from a signoff run's spec/table.md (make results)."""
 
+import json
 import re
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,8 +16,13 @@ def main(source=ROOT / "build/signoff/timebase/spec/table.md", readme=ROOT / "RE
     table = Path(source).read_text().strip()
     if not table.startswith("| Row |"):
         raise SystemExit(f"{source} is not a signoff spec table")
+    report_path = Path(source).parent.parent / "report.json"
+    report = json.loads(report_path.read_text())
+    day = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).date()
+    run = (f"Run: `signoff run signoff/timebase.toml` (signoff {report['version']}) on {day}, "
+           f"verdict SIGNOFF {report['verdict']}.")
     text = Path(readme).read_text()
-    block = f"{START}\n{table}\n{END}"
+    block = f"{START}\n{run}\n\n{table}\n{END}"
     if START in text:
         text = re.sub(re.escape(START) + r".*?" + re.escape(END), lambda _: block, text, flags=re.S)
     elif "RESULTS_TABLE" in text:
