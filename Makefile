@@ -4,19 +4,25 @@ SIM_DIR := build/signoff/timebase.sim.osc/spec/osc/tt
 
 .PHONY: sim check test signoff tables plots review results clean
 
-sim:
+DEPS := build/.requirements
+
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
+
+sim: $(DEPS)
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 	$(PYTHON) tools/plot_osc.py $(SIM_DIR)/osc.txt build/osc_tt.png
 
-test:
+test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(DEPS)
 	signoff run $(CONFIG)
 
 check: test signoff
 
-tables:
+tables: $(DEPS)
 	$(PYTHON) tools/gmid.py
 	$(PYTHON) tools/gmid_lookup.py
 	$(PYTHON) tools/delay_table.py
@@ -27,7 +33,7 @@ plots: sim
 clean:
 	rm -rf build
 
-review:
+review: $(DEPS)
 	$(PYTHON) tools/review.py
 
 results:
