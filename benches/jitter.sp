@@ -2,7 +2,6 @@ jitter: period jitter estimate from .noise at the upper trip point
 * The comparator sits at its trip point with the divider on INN, and the noise at its second-stage
 * output is referred to RAMP. The estimate integrates that input noise up to 1/(2 t_d) with a 10 ns
 * decision and takes two independent crossings a period, each costing 2 sigma_v / slope.
-.param slope=2e6 band=50e6
 
 Vsupply VDD 0 {vdd}
 Vpd PD 0 0

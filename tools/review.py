@@ -35,16 +35,16 @@ def loop_delay():
     def one(job):
         name, corner, vdd, slope = job
         folder = OUT / "loop" / f"{name}_{vdd}_{slope}"
-        return job, measures(run(BLOCKS / "loop_delay.sp", corner, folder, {"slope": slope}))
+        return (name, vdd, slope), measures(run(BLOCKS / "loop_delay.sp", corner, folder, {"slope": slope}))
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = dict(pool.map(one, jobs))
     lines = ["loop delay (ns), RAMP forced at the slope, real bias, divider, comparator and switches:",
              "  corner   slope  vdd   t_rise  t_fall  D      D change 1.62 to 1.98 V"]
-    for name, corner, _, _ in jobs[::4]:
+    for name, _ in LOOP_POINTS:
         for slope in (2.0, 1.2):
-            low = results[(name, corner.replace("1.62", "1.62"), 1.62, slope)]
-            high = results[(name, corner.replace("1.62", "1.98"), 1.98, slope)]
+            low = results[(name, 1.62, slope)]
+            high = results[(name, 1.98, slope)]
             for vdd, got in ((1.62, low), (1.98, high)):
                 change = f"{high['loop_d_ns'] - low['loop_d_ns']:+.2f}" if vdd == 1.98 else ""
                 lines.append(f"  {name:8s} {slope:4.1f}  {vdd:.2f}  {got['delay_rise_ns']:6.2f}  "
