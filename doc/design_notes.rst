@@ -14,7 +14,10 @@ VBNC generator could not start
 
 Slow recovery from power-down
    288 fF of decoupling on the core gates stored the start-up overshoot and stretched recovery to
-   0.52 to 0.74 us. The core gates now carry 50 fF, and the four bias lines keep their 290 fF each.
+   0.52 to 0.74 us. The core gates were cut to 50 fF, and the four bias lines kept their 290 fF each.
+   That held for the uncascoded core. The cascoded core now carries about 200 fF on each core gate,
+   800 fF on VBN and VBNC and 290 fF on VBP and VBPC, and its recovery is covered by the entry on the
+   cascoded lines below.
 
 VBP settled too slowly at ss, -40 C
    VBP carries about 3 pF of PMOS unit gates. A single diode-connected reference unit gave a 75 ns time
@@ -137,8 +140,20 @@ Level-shifted mirror traded the delay for the supply change
    left +1.58 ns at tt and +2.87 ns at ff, 105 C, because Y then swings between a VDD-referred clamp and
    a VDD/2 inverter trip.
 
+   Two level shifts came before the resistor. A PMOS source follower moved by 0.33 V over the corners
+   against 0.12 V for the NMOS mirror, so at ss, -40 C the pair's drains sat at 0.03 V with the mirror
+   in triode. An NMOS diode shift tracked the mirror but left it only 0.05 V above its saturation
+   voltage, and the first stage's gain fell to about 4. The resistor needs its bypass capacitor,
+   because without it the shift adds 2 to 4 ns of RC delay at the second stage's gate.
+
    With three comparators tried, the supply sensitivity row stays open with its figure until the rest
    of the specification is built. A shorter decision with a VSS-referred trip is what it needs.
+
+Loop-delay bench read a glitch as the falling crossing
+   ``benches/blocks/loop_delay.sp`` looked for the falling RAMP-VTH crossing from 0.9 us, before the
+   ramp's top. When the switches reverse, VTH steps down and RAMP minus VTH can glitch through zero
+   just after the rising decision. With the level-shifted comparator at tt, 1.98 V and 1.2 V/us the
+   bench read that glitch and printed a loop delay of 523 ns. The falling crossing is now searched only after the ramp's top.
 
 Oscillator
 ----------
