@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/timebase.toml
 SIM_DIR := build/signoff/timebase.sim.osc/spec/osc/tt
 
-.PHONY: sim check test signoff tables plots review results clean
+.PHONY: sim check test signoff tables plots review results clean crossings trim-sweep railstep-scan
 
 DEPS := build/.requirements
 
@@ -32,6 +32,17 @@ plots: sim
 
 clean:
 	rm -rf build
+
+# longer runs, outside CI; their tables are recorded in doc/design_notes.rst
+crossings: $(DEPS)
+	$(PYTHON) tools/crossings.py
+
+trim-sweep: $(DEPS)
+	$(PYTHON) tools/trim_sweep.py --corner tt
+
+railstep-scan: $(DEPS)
+	$(PYTHON) tools/railstep_scan.py --corner tt
+	$(PYTHON) tools/railstep_scan.py --corner ss_cold
 
 review: $(DEPS)
 	$(PYTHON) tools/review.py

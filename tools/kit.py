@@ -6,8 +6,17 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+
+def combined_dir():
+    """The kit's combined model folder, from PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    folder = Path(root) / "sky130A" / "libs.tech" / "combined"
+    if not folder.is_dir():
+        raise SystemExit(f"no SKY130 models under {folder}")
+    return folder
+
 
 CORNERS = {
     "tt": dict(process="tt", vdd=1.8, temp=27, rescap="nom"),
@@ -21,8 +30,7 @@ RESCAP_FILE = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high",
 
 def header(process="tt", temp=27, rescap="nom", vdd=1.8, mismatch=False):
     """The model includes of one corner, the same files the combined library reads."""
-    if not COMBINED.is_dir():
-        raise FileNotFoundError(f"no SKY130 models under {COMBINED}")
+    combined = combined_dir()
     lines = [
         f".param MC_MM_SWITCH={1 if mismatch else 0}",
         ".param MC_PR_SWITCH=0",
@@ -45,7 +53,7 @@ def header(process="tt", temp=27, rescap="nom", vdd=1.8, mismatch=False):
         f"rescap/{RESCAP_FILE[rescap]}.spice",
         f"rescap/{RESCAP_FILE[rescap]}__lin.spice",
     ]
-    lines += [f".include {COMBINED / name}" for name in files]
+    lines += [f".include {combined / name}" for name in files]
     lines += [f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 

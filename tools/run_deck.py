@@ -21,15 +21,32 @@ def corner_fields(name):
                 rescap=fields[3] if len(fields) > 3 else "nom")
 
 
-def run(deck, corner, run_dir, params=None, mismatch=False):
-    """Run a deck file with the corner's models; params replace .param values. Returns the log."""
+CELLS = ["bias", "divider", "comparator", "switches", "enable"]
+
+
+def cell_includes(extracted=False):
+    """The blocks for a deck that instantiates them by name, as signoff would supply them."""
+    lines = []
+    for cell in CELLS:
+        drawn = ROOT / "build" / "extracted" / f"{cell}.spice"
+        path = drawn if extracted and drawn.is_file() else ROOT / "spice" / f"{cell}.spice"
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, corner, run_dir, params=None, mismatch=False, cells=False, extracted=False):
+    """Run a deck file with the corner's models; params replace .param values. Returns the log.
+
+    cells adds the blocks for a signoff deck that does not include them itself.
+    """
     lines = Path(deck).read_text().splitlines()
     body = "\n".join(lines[1:])
     for name, value in (params or {}).items():
         body, count = re.subn(rf"(?m)^(\.param\s.*\b{name}=)\S+", rf"\g<1>{value}", body)
         if count != 1:
             raise ValueError(f"{deck}: no single .param {name}=")
-    text = "\n".join([lines[0], header(mismatch=mismatch, **corner_fields(corner)), body]) + "\n"
+    blocks = cell_includes(extracted) if cells or extracted else ""
+    text = "\n".join([lines[0], header(mismatch=mismatch, **corner_fields(corner)), blocks, body]) + "\n"
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(
@@ -57,11 +74,14 @@ def main():
     parser.add_argument("--corner", default="tt", help="tt, ss_cold, ff_hot, or PROCESS:TEMP:VDD[:RES]")
     parser.add_argument("--dir", required=True, help="run folder, one per worker")
     parser.add_argument("--mismatch", action="store_true")
+    parser.add_argument("--cells", action="store_true", help="include the blocks, for a signoff deck")
+    parser.add_argument("--extracted", action="store_true",
+                        help="include the blocks, drawn ones from build/extracted")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     args = parser.parse_args()
     params = dict(item.split("=", 1) for item in args.param)
     try:
-        print(run(args.deck, args.corner, args.dir, params, args.mismatch))
+        print(run(args.deck, args.corner, args.dir, params, args.mismatch, args.cells, args.extracted))
     except RuntimeError as error:
         print(Path(args.dir, "run.log").read_text())
         print(error, file=sys.stderr)
