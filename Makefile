@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/timebase.toml
 SIM_DIR := build/signoff/timebase.sim.osc/spec/osc/tt
 
-.PHONY: sim check test signoff tables plots review results clean crossings trim-sweep railstep-scan
+.PHONY: sim check test signoff layout tables plots review results clean crossings trim-sweep railstep-scan
 
 DEPS := build/.requirements
 
@@ -10,14 +10,22 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p build && touch $@
 
-sim: $(DEPS)
+# GDS of the drawn blocks, never committed
+layout: $(DEPS)
+	$(PYTHON) layout/switches.py
+
+layout-plots: layout
+	$$PYTHON_EXE layout/plot.py switches doc/plots/switches_layout.png
+
+sim: $(DEPS) layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 	$(PYTHON) tools/plot_osc.py $(SIM_DIR)/osc.txt build/osc_tt.png
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
+signoff: $(DEPS) layout
+	signoff run signoff/switches.toml
 	signoff run $(CONFIG)
 
 check: test signoff

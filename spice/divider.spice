@@ -16,13 +16,14 @@ XRTa t6 t7 VSS sky130_fd_pr__res_high_po w=0.69 l=103.7
 XRTb t7 VTH VSS sky130_fd_pr__res_high_po w=0.69 l=103.7
 
 * top trim switches
-* W=8 L=0.15: under 300 ohm with 1.2 V of gate drive at ss -40 C, 0.2% of the leg
-XMT0 t1 TRIMB0 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT1 t2 TRIMB1 t1 VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT2 t3 TRIMB2 t2 VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT3 t4 TRIMB3 t3 VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT4 t5 TRIMB4 t4 VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT5 t6 TRIMB5 t5 VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W=32 L=0.15: about 75 ohm at ss -40 C. At W=8 their on-resistance moved R_TH at code 32
+* by 0.82% between 1.62 and 1.98 V at ss -40 C.
+XMT0 t1 TRIMB0 VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT1 t2 TRIMB1 t1 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT2 t3 TRIMB2 t2 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT3 t4 TRIMB3 t3 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT4 t5 TRIMB4 t4 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT5 t6 TRIMB5 t5 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * bottom leg, power-down switch then TRIM0 beside VSS
 XRBb VTH b7 VSS sky130_fd_pr__res_high_po w=0.69 l=68.7
@@ -35,17 +36,17 @@ XRB1 b2 b1 VSS sky130_fd_pr__res_high_po w=0.69 l=4.23
 XRB0 b1 b0 VSS sky130_fd_pr__res_high_po w=0.69 l=1.556
 
 * bottom trim switches
-* W=4 L=0.15: nfet ID/W at full gate drive is about 3x the pfet's
-XMB0 b1 TRIM0 b0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB1 b2 TRIM1 b1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 b3 TRIM2 b2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB3 b4 TRIM3 b3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB4 b5 TRIM4 b4 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB5 b6 TRIM5 b5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W=16 L=0.15: nfet ID/W at full gate drive is about 3x the pfet's
+XMB0 b1 TRIM0 b0 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB1 b2 TRIM1 b1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB2 b3 TRIM2 b2 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB3 b4 TRIM3 b3 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB4 b5 TRIM4 b4 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB5 b6 TRIM5 b5 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * power-down cut
-* W=8 L=0.15: about 100 ohm, 0.1% of the bottom leg
-XMPD b0 PDB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W=16 L=0.15: about 50 ohm, 0.05% of the bottom leg
+XMPD b0 PDB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * trim gate inverters for the top switches
 XMI0n TRIMB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -62,9 +63,12 @@ XMI5n TRIMB5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.1
 XMI5p TRIMB5 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * tap balance
-* The parasitics on VTH go to VSS (poly body, comparator gate, I_H drain), so a small top plate to VDD
-* brings the tap's fast division to 0.4 of a rail step, like its resistive one.
-XCVU VTH VDD sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+* Both halves are MIM, so the fast division of a rail step moves with the capacitor corner
+* only through the 16 fF that the string, the I_H cascode drain and the wiring put on VTH,
+* about a ninth of the total. XCVD is short of 0.6 of the total by that amount. The
+* comparator's input is not counted here.
+XCVU VTH VDD sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
+XCVD VTH VSS sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
 
 * estimated wire load
 Cw_vth VTH VSS 3f

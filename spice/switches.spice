@@ -1,55 +1,77 @@
 * switches: steered ramp currents and switched hysteresis sink
 .subckt switches VDD VSS PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH
 
-* The three sources never stop. Each cascode drain is steered by a pair of
-* small switches to RAMP or VTH, or to a dump at the far rail, so a CMP edge
-* moves only a few fF at the cascode drain and the mirrors never restart.
-* Switching at the cascode drain costs about 3 mV of headroom at 0.28 V
-* and keeps the cascode drain off VTH.
+* I_C and I_D come from local mirrors at lower gm/ID and larger area rather than from
+* VBP and VBN, whose reference units run near gm/ID 18 and carry 1 to 1.5% of current
+* mismatch each. I_C / I_D then depends only on the groups XMPC, XMPR, XMNR and XMND,
+* and k only on XMNH against XMND. VBP and VBPC are left unconnected inside.
 
-* charge source I_C
-* gm/ID 14 at L=2, tt_27: 0.195 uA/um, 16 um carries 3.2 uA
-XMPU pu VBP VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* gm/ID about 15 at L=0.5, tt_27: 0.2 uA/um
-XMPC yc VBPC pu VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* gm/ID 14 at L=0.15, ss_m40: 3.0 uA/um, so 2 um holds yc near VSG = 1 V as a common gate
-XMPR RAMP CMP yc VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* feed, a copy of the bias block's NMOS unit
+XMFU xf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFC gp VBNC xf VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PMOS mirror, one array of six W=7 L=8.5 halves in the order D C R R C D
+* gm/ID 8 at tt_27 and 10.5 at ss_m40, 0.11 uA/um, Vdsat 0.21 V. At L=17 the 13 pF of gates on gp
+* slewed for 3 us after enable, so the area is a quarter of that. gp sits 0.29 V above VSS
+* at ss_m40, 1.62 V, enough for the cascoded feed. XMPS and XMPD act as common-gate
+* cascodes with their gates at VSS, so the units need no cascode of their own.
+XMPDA gp gp VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=8.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMPDB gp gp VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=8.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMPCA yc gp VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=8.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMPCB yc gp VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=8.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMPRA yr gp VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=8.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMPRB yr gp VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=8.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* NMOS reference, self-biased cascode
+* The drop across XRNC sets the unit drains 15 to 20 mV above their Vdsat (0.15 V at tt).
+* Its tempco and the PTAT current raise the drains with Vdsat at 105 C.
+XRNC gc gu VSS sky130_fd_pr__res_high_po w=0.69 l=87
+XMNRC gu gc sr VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* series replica of XMDS and XMHS, so all three unit drains sit one switch drop below their cascodes
+XMNRS sr VDD xr VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NMOS mirror, one array of six W=7.5 L=10 halves in the order R D H H D R
+* gm/ID 13 at tt_27 (17 at ss_m40), 0.11 uA/um, Vdsat 0.13 V. A lower gm/ID would not
+* leave the cascode saturated at 0.28 V at ff, 105 C, 1.62 V.
+XMNRA xr gu VSS VSS sky130_fd_pr__nfet_01v8 W=7.5 L=10 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMNRB xr gu VSS VSS sky130_fd_pr__nfet_01v8 W=7.5 L=10 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMNDA xd gu VSS VSS sky130_fd_pr__nfet_01v8 W=7.5 L=10 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMNDB xd gu VSS VSS sky130_fd_pr__nfet_01v8 W=7.5 L=10 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMNHA xh gu VSS VSS sky130_fd_pr__nfet_01v8 W=7.5 L=10 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMNHB xh gu VSS VSS sky130_fd_pr__nfet_01v8 W=7.5 L=10 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
+* charge steering
+* gm/ID 14 at L=0.15, ss_m40: 3.0 uA/um, so 2 um holds yc near VSG = 1 V while dumping
+XMPS RAMP CMP yc VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD VSS CMPB yc VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica of XMPS, so XMPR sees the drain voltage of XMPC
+* Without it I_C / I_D read -0.7% at ss_m40 from the PMOS units' output conductance.
+XMPRS gc VSS yr VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* NMOS mirror units
-* I_D and I_H are each two W=4 L=2 halves in parallel (W=8 L=2 in all), so the
-* four halves and the array's dummies can be drawn as one ABBA common centroid.
-* gm/ID 18 at L=2, tt_27: 0.45 uA/um, 8 um carries 3.2 uA
-XMDA xd VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDB xd VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMHA xh VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMHB xh VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* NMOS cascodes
-* gm/ID about 20 at L=0.5, tt_27: 0.4 uA/um between the 18 and 22 points
-XMDC yd VBNC xd VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMHC yh VBNC xh VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* discharge steering
+* discharge steering below two cascodes
+* I_D is switched at the unit drain like I_H. RAMP then sees one cascode drain in both
+* phases, and no dump node that swings with VDD is let onto RAMP at a reversal.
 * gm/ID 6 at L=0.15, tt_27: 63 uA/um, so 1 um in triode drops about 3 mV
-XMDR RAMP CMP yd VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gm/ID 6 to 10 at L=1, tt_27: 7.6 uA/um, a follower whose VGS with body
-* effect parks yd near the upper trip point while dumping (0.82 V at tt)
-XMDD VDD CMPB yd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMDS sdd CMP xd VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gm/ID 20 at L=0.5, tt_27: 0.4 uA/um, Vdsat 0.06 V
+XMNDC RAMP gc sdd VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDD sdx CMPB xd VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDDC VDD gc sdx VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* hysteresis steering
-* one narrow drain on VTH, 2 fF on the tap while CMP is low and 11 fF while high
-XMHS VTH CMP yh VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHD VDD CMPB yh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* hysteresis steering below two cascodes
+* I_H is switched at the unit drain between a cascode to VTH and one to VDD, so xh
+* stays put, and VTH sees one cascode drain in both phases.
+XMHS sh CMP xh VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHC VTH gc sh VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHD sd CMPB xh VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHDC VDD gc sd VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* power-down reset
+* power-down
 * L=1 for low off leakage at 105 C
 XMRS RAMP PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPG gp PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNG gc PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNU gu PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire load
-Cw_ramp RAMP VSS 2f
-Cw_vth VTH VSS 1f
-Cw_yc yc VSS 1f
-Cw_yd yd VSS 1f
-Cw_yh yh VSS 1f
 .ends switches

@@ -5,19 +5,28 @@ loop delay: comparator and switches, RAMP forced at the ramp's own slope
 .include spice/switches.spice
 
 .param slope=2.0 supply={vdd}
-.param top={0.4*supply+0.06} bottom={0.4*supply-0.30}
+.param code=32
+.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
+
+* The ramp reaches 0.45 V below the tap so that it passes the lowest trip point,
+* code 0 at ff, 105 C, 1.62 V, with some 60 ns to spare.
+.param top={0.4*supply+0.06} bottom={0.4*supply-0.45}
 .param rise_time={(top-bottom)/(slope*1e6)}
 
 Vsupply VDD 0 {supply}
 * released from power-down, so the bias starts as it does in the part
 Vpd PD 0 pwl(0 {supply} 100n {supply} 105n 0)
 Vpdb PDB 0 pwl(0 0 100n 0 105n {supply})
-Vt5 TRIM5 0 {supply}
-Vt0 TRIM0 0 0
-Vt1 TRIM1 0 0
-Vt2 TRIM2 0 0
-Vt3 TRIM3 0 0
-Vt4 TRIM4 0 0
+
+* trim code
+Vt0 TRIM0 0 {bit0*supply}
+Vt1 TRIM1 0 {bit1*supply}
+Vt2 TRIM2 0 {bit2*supply}
+Vt3 TRIM3 0 {bit3*supply}
+Vt4 TRIM4 0 {bit4*supply}
+Vt5 TRIM5 0 {bit5*supply}
 
 Xbias VDD 0 PD PDB VBN VBNC VBP VBPC bias
 Xdivider VDD 0 PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTH divider
@@ -27,7 +36,8 @@ Xswitches VDD 0 PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH switches
 * RAMP forced through 100 ohm, its source current shows when the switches reverse
 Vramp ramp_src 0 pwl(0 {bottom} 1u {bottom} {1u+rise_time} {top} {1u+2*rise_time} {bottom})
 Rramp ramp_src RAMP 100
-Cclk_load CMP 0 5f
+* the enable block's clock gate
+Cclk_load CMP 0 10f
 
 .option method=gear
 .tran 0.2n {1.2u+2*rise_time}
@@ -38,4 +48,14 @@ Cclk_load CMP 0 5f
 .meas tran delay_rise_ns param='(flip_up-cross_up)*1e9'
 .meas tran delay_fall_ns param='(flip_down-cross_down)*1e9'
 .meas tran loop_d_ns param='2*(delay_rise_ns+delay_fall_ns)'
+
+* input pair source-drain voltage at the upper and lower trip points, the lower side
+.meas tran trip_upper_v find v(VTH) when v(RAMP)=v(VTH) rise=1 td=0.9u
+.meas tran trip_lower_v find v(VTH) when v(RAMP)=v(VTH) fall=1 td={1u+rise_time}
+.meas tran vsd_upper_x find par('v(xcomparator.s)-v(xcomparator.x)') when v(RAMP)=v(VTH) rise=1 td=0.9u
+.meas tran vsd_upper_xb find par('v(xcomparator.s)-v(xcomparator.xb)') when v(RAMP)=v(VTH) rise=1 td=0.9u
+.meas tran vsd_lower_x find par('v(xcomparator.s)-v(xcomparator.x)') when v(RAMP)=v(VTH) fall=1 td={1u+rise_time}
+.meas tran vsd_lower_xb find par('v(xcomparator.s)-v(xcomparator.xb)') when v(RAMP)=v(VTH) fall=1 td={1u+rise_time}
+.meas tran pair_vsd_upper_v param='min(vsd_upper_x,vsd_upper_xb)'
+.meas tran pair_vsd_lower_v param='min(vsd_lower_x,vsd_lower_xb)'
 .end

@@ -30,7 +30,7 @@ XS vddb 0 0 pdb vbn vbnc vbp vbpc cmp cmpb ramp vth switches
 .option method=gear
 
 .control
-save v(cmp) v(cmpb) i(vmr) i(vmh) i(vsb) v(xs.yc) v(xs.yd) v(xs.yh) v(vbn) v(vbnc) v(vbp) v(vbpc) v(vdd)
+save v(cmp) v(cmpb) i(vmr) i(vmh) i(vsb) v(xs.yc) v(xs.sdd) v(xs.sh) v(vbn) v(vbnc) v(vbp) v(vbpc) v(vdd)
 tran 10p 620n
 let iramp = -i(vmr)
 let ivth = i(vmh)
@@ -101,6 +101,6 @@ meas tran isup avg i(vsb) from=200n to=400n
 
 print dr_ns qr_fc df_ns qf_fc dh_ns qh_fc dhf_ns qhf_fc
 print ic_hi ic_lo qc_step_fc dic_settled id_hi id_lo qd_step_fc did_settled
-wrdata edge.txt iramp ivth v(cmp) v(xs.yc) v(xs.yd) v(xs.yh)
+wrdata edge.txt iramp ivth v(cmp) v(xs.yc) v(xs.sdd) v(xs.sh)
 .endc
 .end

@@ -62,20 +62,19 @@ print vtop id_drop_028 ih_drop_028 span_cross_hi span_cross_lo
 * operating points at the lower limit
 alter Vramp dc=0.28
 op
-print @m.xd.xmdc.msky130_fd_pr__nfet_01v8[vds] @m.xd.xmdc.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xd.xmda.msky130_fd_pr__nfet_01v8[vds] @m.xd.xmda.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xd.xmndc.msky130_fd_pr__nfet_01v8[vds] @m.xd.xmndc.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xd.xmnda.msky130_fd_pr__nfet_01v8[vds] @m.xd.xmnda.msky130_fd_pr__nfet_01v8[vdsat]
 print @m.xd.xmhc.msky130_fd_pr__nfet_01v8[vds] @m.xd.xmhc.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xd.xmha.msky130_fd_pr__nfet_01v8[vds] @m.xd.xmha.msky130_fd_pr__nfet_01v8[vdsat]
-print v(xd.yd) v(xd.xd) v(xd.yh) v(xd.xh)
+print @m.xd.xmnha.msky130_fd_pr__nfet_01v8[vds] @m.xd.xmnha.msky130_fd_pr__nfet_01v8[vdsat]
+print v(xd.sdd) v(xd.xd) v(xd.sh) v(xd.xh)
 
 * operating points at the upper limit
 let vupper = 0.4*v(vdd) + 0.05
 alter Vramp dc = vupper
 op
-print @m.xc.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.xc.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
-print @m.xc.xmpu.msky130_fd_pr__pfet_01v8[vds] @m.xc.xmpu.msky130_fd_pr__pfet_01v8[vdsat]
-print @m.xc.xmpr.msky130_fd_pr__pfet_01v8[vds] @m.xc.xmpr.msky130_fd_pr__pfet_01v8[vdsat]
-print v(xc.yc) v(xc.pu) v(xd.yc) v(xc.yd) v(xc.yh) v(vbnc) v(vbn) v(vbp) v(vbpc)
+print @m.xc.xmpca.msky130_fd_pr__pfet_01v8[vds] @m.xc.xmpca.msky130_fd_pr__pfet_01v8[vdsat]
+print @m.xc.xmps.msky130_fd_pr__pfet_01v8[vds] @m.xc.xmps.msky130_fd_pr__pfet_01v8[vdsat]
+print v(xc.yc) v(xc.gp) v(xd.yc) v(xc.sdd) v(xc.sh) v(xc.gc) v(xc.gu) v(vbnc) v(vbn)
 
 * supply current in each state
 alter Vramp dc=0.5

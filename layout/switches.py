@@ -1,0 +1,316 @@
+"""Layout of the switches block: writes build/layout/switches.gds."""
+
+import itertools
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import devices as dev  # noqa: E402
+
+CELL = "switches"
+PORTS = "VDD VSS PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH".split()
+
+# MOSFETs: model, drain, gate, source, W and L in um, fingers
+DEVICES = {
+    # feed
+    # One finger, as the schematic simulates it: the models are binned by finger width, and four W=2 fingers
+    # carried 17% less current than one W=8 device.
+    "XMFU": ("nfet_01v8", "xf", "VBN", "VSS", 8, 2, 1),
+    "XMFC": ("nfet_01v8", "gp", "VBNC", "xf", 8, 0.5, 4),
+
+    # PMOS mirror
+    "XMPDA": ("pfet_01v8", "gp", "gp", "VDD", 7, 8.5, 1),
+    "XMPDB": ("pfet_01v8", "gp", "gp", "VDD", 7, 8.5, 1),
+    "XMPCA": ("pfet_01v8", "yc", "gp", "VDD", 7, 8.5, 1),
+    "XMPCB": ("pfet_01v8", "yc", "gp", "VDD", 7, 8.5, 1),
+    "XMPRA": ("pfet_01v8", "yr", "gp", "VDD", 7, 8.5, 1),
+    "XMPRB": ("pfet_01v8", "yr", "gp", "VDD", 7, 8.5, 1),
+
+    # NMOS reference
+    "XMNRC": ("nfet_01v8", "gu", "gc", "sr", 8, 0.5, 4),
+    "XMNRS": ("nfet_01v8", "sr", "VDD", "xr", 1, 0.15, 1),
+
+    # NMOS mirror
+    "XMNRA": ("nfet_01v8", "xr", "gu", "VSS", 7.5, 10, 1),
+    "XMNRB": ("nfet_01v8", "xr", "gu", "VSS", 7.5, 10, 1),
+    "XMNDA": ("nfet_01v8", "xd", "gu", "VSS", 7.5, 10, 1),
+    "XMNDB": ("nfet_01v8", "xd", "gu", "VSS", 7.5, 10, 1),
+    "XMNHA": ("nfet_01v8", "xh", "gu", "VSS", 7.5, 10, 1),
+    "XMNHB": ("nfet_01v8", "xh", "gu", "VSS", 7.5, 10, 1),
+
+    # charge steering
+    "XMPS": ("pfet_01v8", "RAMP", "CMP", "yc", 2, 0.15, 1),
+    "XMPD": ("pfet_01v8", "VSS", "CMPB", "yc", 2, 0.15, 1),
+    "XMPRS": ("pfet_01v8", "gc", "VSS", "yr", 2, 0.15, 1),
+
+    # discharge steering
+    "XMDS": ("nfet_01v8", "sdd", "CMP", "xd", 1, 0.15, 1),
+    "XMNDC": ("nfet_01v8", "RAMP", "gc", "sdd", 8, 0.5, 4),
+    "XMDD": ("nfet_01v8", "sdx", "CMPB", "xd", 1, 0.15, 1),
+    "XMDDC": ("nfet_01v8", "VDD", "gc", "sdx", 8, 0.5, 4),
+
+    # hysteresis steering
+    "XMHS": ("nfet_01v8", "sh", "CMP", "xh", 1, 0.15, 1),
+    "XMHC": ("nfet_01v8", "VTH", "gc", "sh", 8, 0.5, 4),
+    "XMHD": ("nfet_01v8", "sd", "CMPB", "xh", 1, 0.15, 1),
+    "XMHDC": ("nfet_01v8", "VDD", "gc", "sd", 8, 0.5, 4),
+
+    # power-down
+    "XMRS": ("nfet_01v8", "RAMP", "PD", "VSS", 0.5, 1, 1),
+    "XMPG": ("pfet_01v8", "gp", "PDB", "VDD", 0.42, 0.5, 1),
+    "XMNG": ("nfet_01v8", "gc", "PD", "VSS", 0.42, 0.5, 1),
+    "XMNU": ("nfet_01v8", "gu", "PD", "VSS", 0.42, 0.5, 1),
+}
+
+# res_high_po: first and second terminal, w and l in um, segments (even)
+RESISTORS = {
+    "XRNC": ("gu", "gc", 0.69, 87, 4),
+}
+
+# Rows from the bottom up: device kind, side of the gate contacts, and strips of shared diffusion.
+# A dummy ("dummy", L) takes the strip's finger width and ties gate, source and drain to the row's rail.
+# The mirrors are two-row common centroids: N R D H over H D R, P D C R over R C D.
+ROWS = [
+    ("nfet_01v8", "below", [[("dummy", 2), "XMNRA"], ["XMNDA"], ["XMNHA", ("dummy", 2)], ["XMFU"]]),
+    ("nfet_01v8", "above", [[("dummy", 2), "XMNHB"], ["XMNDB"], ["XMNRB", ("dummy", 2)]]),
+    ("nfet_01v8", "above", [["XMFC"], ["XMNRC"], ["XMNRS"], ["XMNDC"], ["XMDS"], ["XMDD"], ["XMDDC"],
+                            ["XMHC"], ["XMHS"], ["XMHD"], ["XMHDC"], ["XMRS"], ["XMNG", "XMNU"], ["XRNC"]]),
+    ("pfet_01v8", "below", [[("dummy", 2), "XMPDA"], ["XMPCA"], ["XMPRA", ("dummy", 2)], ["XMPS"], ["XMPD"]]),
+    ("pfet_01v8", "above", [[("dummy", 2), "XMPRB"], ["XMPCB"], ["XMPDB", ("dummy", 2)], ["XMPRS"], ["XMPG"]]),
+]
+
+# Nets with an empty pitch on each side of their tracks and spines, and pairs sent to opposite ends
+WIDE = {"CMP", "CMPB"}
+KEEP_APART = [{"RAMP", "xd"}, {"CMP", "CMPB"}, {"CMPB", "gc"}]
+
+RAIL = {"nfet_01v8": "VSS", "pfet_01v8": "VDD", "pfet_01v8_lvt": "VDD"}
+MERGED = ("nsdm", "psdm", "nwell", "lvtn", "npc")
+STRIP_GAP = 400
+# A res_high_po keeps 0.525 um from N+ diffusion in Magic's rules
+RES_GAP = 1000
+CHANNEL_MARGIN = 300
+SPINE_GAP = 500
+RING_GAP = 600
+RING_WIDTH = dev.TIE + 120
+MIN_TRACK = 1000
+TIE_GAP = 300
+
+
+def chain(names, rail, devices):
+    """Finger width, gates and source/drain nets of one strip, each device turned to share diffusion with the last."""
+    real = [devices[name] for name in names if isinstance(name, str)]
+    widths = {w / fingers for _, _, _, _, w, _, fingers in real}
+    if len(widths) != 1:
+        raise ValueError(f"{names}: the fingers of one strip need one width")
+    units = []
+    for name in names:
+        if isinstance(name, str):
+            _, drain, gate, source, _, length, fingers = devices[name]
+            units.append((drain, gate, source, length, fingers))
+        else:
+            units.append((rail, rail, rail, name[1], 1))
+
+    for turns in itertools.product((False, True), repeat=len(units)):
+        gates, nets = [], []
+        for (drain, gate, source, length, fingers), turned in zip(units, turns):
+            first, second = (drain, source) if turned else (source, drain)
+            ends = [first if k % 2 == 0 else second for k in range(fingers + 1)]
+            if nets and nets[-1] != ends[0]:
+                break
+            nets += ends[1:] if nets else ends
+            gates += [(gate, length)] * fingers
+        else:
+            return widths.pop(), gates, nets
+    raise ValueError(f"{names}: neighbours share no source or drain")
+
+
+def merge(shapes, layers):
+    """Each named layer becomes the one rectangle round its shapes."""
+    for layer in layers:
+        box = shapes.bbox([layer])
+        if box:
+            shapes.rects = [r for r in shapes.rects if r[0] != layer]
+            shapes.add(layer, *box)
+
+
+def place_row(model, side, strips, devices, resistors):
+    """Strips side by side, their gate-side edges on y = 0, gate contacts on the given side."""
+    mos, other, x = dev.Shapes(), dev.Shapes(), 0
+    for names in strips:
+        if names[0] in resistors:
+            first, second, w, l, segments = resistors[names[0]]
+            drawn = dev.resistor(w, l, segments, first, second)
+            box = drawn.bbox(["poly"])
+            x += RES_GAP - STRIP_GAP if x else 0
+            other.extend(drawn.moved(dx=x - box[0], dy=-box[3]))
+            x += box[2] - box[0] + RES_GAP
+            continue
+        width, gates, nets = chain(names, RAIL[model], devices)
+        drawn = dev.strip(model, width, gates, nets)
+        box = drawn.bbox(["diff"])
+        mos.extend(drawn.moved(dx=x, dy=-box[3]))
+        x += box[2] + STRIP_GAP
+    merge(mos, MERGED)
+    mos.extend(other)
+    return mos.moved(flip=True) if side == "below" else mos
+
+
+def slots(nets, apart, wide=frozenset()):
+    """Track or spine positions in pitches. Nets kept apart go to opposite ends, and wide nets get empty pitches."""
+    nets = list(nets)
+    for pair in apart:
+        if pair <= set(nets) and len(nets) > 2:
+            first, second = sorted(pair, key=nets.index)
+            nets.remove(second)
+            if nets.index(first) < len(nets) / 2:
+                nets.append(second)
+            else:
+                nets.insert(0, second)
+    at, out = 0, {}
+    for index, net in enumerate(nets):
+        if index and (net in wide or nets[index - 1] in wide or {nets[index - 1], net} in apart):
+            at += 1
+        out[net] = at
+        at += 1
+    return out
+
+
+def channel(y, nets, apart, wide):
+    """Track centres upward from y, and the channel's top."""
+    if not nets:
+        return {}, y + 2 * CHANNEL_MARGIN
+    first = y + CHANNEL_MARGIN + dev.WIRE // 2
+    tracks = {net: first + at * dev.TRACK_PITCH for net, at in slots(nets, apart, wide).items()}
+    return tracks, max(tracks.values()) + dev.WIRE // 2 + CHANNEL_MARGIN
+
+
+def nets_of(terminals):
+    return list(dict.fromkeys(t.net for t in sorted(terminals, key=lambda t: t.x)))
+
+
+def build(path, cell=CELL, ports=PORTS, devices=DEVICES, resistors=RESISTORS, rows=ROWS, apart=KEEP_APART,
+          wide=WIDE):
+    """Draws the rows with their channels, spines, ties and ring; returns the width and height in um."""
+    layout = dev.Shapes()
+    channels, ties, outside = [], [], []
+    table = rows
+    rows = [place_row(*row, devices, resistors) for row in table]
+    right = max(row.bbox(["diff", "poly", "li1", "met1"])[2] for row in rows)
+    used = {t.net for row in rows for t in row.terminals}
+    spare = [net for net in ports if net not in used]
+
+    def tie(kind):
+        """A tie strip at y, or none where the last one is of this kind and nothing lies between."""
+        nonlocal y
+        if ties and ties[-1][2] + TIE_GAP == y and ties[-1][0] == kind:
+            return
+        y += TIE_GAP
+        ties.append((kind, y, y + dev.TIE))
+        y += dev.TIE + TIE_GAP
+
+    # rows, their channels and ties, bottom up; the ring ties the first row's low side
+    y = 0
+    for index, ((model, side, _), row) in enumerate(zip(table, rows)):
+        low, high = ("top", "bottom") if side == "below" else ("bottom", "top")
+        kind = ("n" if dev.MODELS[model]["well"] else "p") if model in dev.MODELS else None
+        if kind and (index > 0 or kind == "n"):
+            tie(kind)
+        box = row.bbox()
+        low_nets = nets_of([t for t in row.terminals if t.role == low]) + (spare if index == 0 else [])
+        tracks, y = channel(y, low_nets, apart, wide)
+        row = row.moved(dy=y - box[1])
+        channels.append((tracks, [t for t in row.terminals if t.role == low]))
+        y = row.bbox()[3]
+        if kind != "n":
+            outside.append((row.bbox()[1], y))
+        high_terms = [t for t in row.terminals if t.role == high]
+        tracks, y = channel(y, nets_of(high_terms), apart, wide)
+        channels.append((tracks, high_terms))
+        if kind:
+            tie(kind)
+        layout.extend(row)
+
+    # spines: one met1 column a net that lies in more than one channel, VDD nearest so the n-ties reach it
+    seen = {}
+    for index, (tracks, _) in enumerate(channels):
+        for net in tracks:
+            seen.setdefault(net, []).append(index)
+    spine_nets = (["VDD"] if any(kind == "n" for kind, _, _ in ties) else []) + [net for net, where in seen.items()
+                                              if len(where) > 1 and net not in ("VSS", "VDD")]
+    if "VDD" not in spine_nets and len(seen.get("VDD", [])) > 1:
+        spine_nets.insert(0, "VDD")
+    order = {"VDD": 0} | {net: at + 1 for net, at in slots(spine_nets[1:], apart, wide).items()} \
+        if spine_nets[:1] == ["VDD"] else slots(spine_nets, apart, wide)
+    spine_x = {net: right + SPINE_GAP + dev.WIRE // 2 + at * dev.TRACK_PITCH for net, at in order.items()}
+    last = max(spine_x.values(), default=right + SPINE_GAP)
+
+    # ring box
+    top = y
+    ring_x0 = -RING_GAP - RING_WIDTH - dev.WELL_MARGIN
+    ring_x1 = last + dev.WIRE // 2 + RING_GAP + RING_WIDTH
+    ring_y0 = -RING_GAP - RING_WIDTH
+    ring_y1 = top + RING_GAP + RING_WIDTH
+    vss_x = ring_x1 - RING_WIDTH // 2
+
+    # ties: p to the ring on the left, n in the well out to the VDD spine; one n-well round the p rows and n-ties
+    spans = {net: [] for net in spine_x}
+    for kind, y0, y1 in ties:
+        if kind == "p":
+            layout.extend(dev.tie("p", ring_x0 + RING_WIDTH, y0, right, y1))
+        else:
+            layout.extend(dev.tie("n", 0, y0, spine_x["VDD"] + dev.WIRE // 2, y1))
+            spans["VDD"].append((y0 + y1) // 2)
+    well = layout.bbox(["nwell"])
+    if well:
+        layout.rects = [r for r in layout.rects if r[0] != "nwell"]
+        layout.add("nwell", *well)
+        for y0, y1 in outside:
+            if y0 < well[3] + dev.R["diff/tap.9"] and y1 > well[1] - dev.R["diff/tap.9"]:
+                raise ValueError("a row without a well lies between the PMOS rows, which share one n-well")
+
+    # tracks, stubs and vias
+    pins = {}
+    for tracks, terminals in channels:
+        for net, ty in tracks.items():
+            xs = [t.x for t in terminals if t.net == net] or [dev.VIA_END]
+            for t in terminals:
+                if t.net != net:
+                    continue
+                layout.add("met1", t.x - dev.WIRE // 2, min(ty - dev.VIA_END, t.y0),
+                           t.x + dev.WIRE // 2, max(ty + dev.VIA_END, t.y1))
+                layout.add("via", t.x - dev.VIA // 2, ty - dev.VIA // 2, t.x + dev.VIA // 2, ty + dev.VIA // 2)
+            ends = [x for x in (spine_x.get(net), vss_x if net == "VSS" else None) if x is not None]
+            for x in ends:
+                layout.add("via", x - dev.VIA // 2, ty - dev.VIA // 2, x + dev.VIA // 2, ty + dev.VIA // 2)
+            if net in spans:
+                spans[net].append(ty)
+            x0, x1 = min(xs + ends) - dev.VIA_END, max(xs + ends) + dev.VIA_END
+            x1 = max(x1, x0 + MIN_TRACK)
+            track = (x0, ty - dev.WIRE // 2, x1, ty + dev.WIRE // 2)
+            layout.add("met2", *track)
+            pins.setdefault(net, ("met2", track))
+
+    for net, x in spine_x.items():
+        spine = (x - dev.WIRE // 2, min(spans[net]) - dev.VIA_END, x + dev.WIRE // 2, max(spans[net]) + dev.VIA_END)
+        layout.add("met1", *spine)
+        pins[net] = ("met1", spine)
+
+    layout.extend(dev.ring("p", ring_x0, ring_y0, ring_x1, ring_y1, RING_WIDTH))
+
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top_cell = lib.new_cell(cell)
+    layout.write(top_cell)
+    for net in ports:
+        layer, box = pins[net]
+        dev.label(top_cell, layer, net, *box)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(path)
+    return (ring_x1 - ring_x0) / 1000, (ring_y1 - ring_y0) / 1000
+
+
+if __name__ == "__main__":
+    width, height = build(sys.argv[1] if len(sys.argv) > 1 else f"build/layout/{CELL}.gds")
+    print(f"{CELL}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
