@@ -1,41 +1,67 @@
 jitter: period jitter estimate from .noise at the upper trip point
-* The comparator sits at its trip point with the divider on INN, and the noise at its second-stage
-* output is referred to RAMP. The estimate integrates that input noise up to 1/(2 t_d) with a 10 ns
-* decision and takes two independent crossings a period, each costing 2 sigma_v / slope.
+* The comparator sits at its trip point with the divider on INN, and the noise at CMP is referred to
+* RAMP. The running oscillator beside it gives the corner's own ramp slope at the upper trip point and
+* the decision time, which bounds the noise bandwidth at 1/(2 t_d). Two independent crossings a
+* period each cost 2 sigma_v / slope. Devices are silent in transient, so this is an estimate.
+.include spice/timebase.spice
+.include benches/harness.inc
 
-Vsupply VDD 0 {vdd}
-Vpd PD 0 0
-Vpdb PDB 0 {vdd}
-Vt5 TRIM5 0 {vdd}
-Vt0 TRIM0 0 0
-Vt1 TRIM1 0 0
-Vt2 TRIM2 0 0
-Vt3 TRIM3 0 0
-Vt4 TRIM4 0 0
-Vramp RAMP 0 dc {0.4*vdd} ac 1
+* running oscillator, held in power-down at the operating point
+Vsupply vsrc 0 {vdd}
+Ven en_src 0 pwl(0 0 100n 0 105n {vdd})
 
-Xbias VDD 0 PD PDB VBN VBNC VBP VBPC bias
-Xdivider VDD 0 PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTH divider
-Xcomparator VDD 0 PD PDB VBP VBPC VBN RAMP VTH CMP CMPB comparator
-Ccmp CMP 0 15f
+* comparator at its trip point, on its own supply
+Vnoise VDDN 0 {vdd}
+Vpd PDN 0 0
+Vpdb PDBN 0 {vdd}
+Vt5 T5 0 {vdd}
+Vt0 T0 0 0
+Vt1 T1 0 0
+Vt2 T2 0 0
+Vt3 T3 0 0
+Vt4 T4 0 0
+Vramp RAMPN 0 dc {0.4*vdd} ac 1
+Xbiasn VDDN 0 PDN PDBN VBNN VBNCN VBPN VBPCN bias
+Xdividern VDDN 0 PDBN T0 T1 T2 T3 T4 T5 VTHN divider
+Xcomparatorn VDDN 0 PDN PDBN VBPN VBPCN VBNN RAMPN VTHN CMPN CMPBN comparator
+Ccmpn CMPN 0 15f
 
+.csparam half={vdd/2}
 .option sparse
 * Starting values for the bias lines. Without them the comparator at its trip point and the bias
 * loops converge only through ngspice's transient fallback.
-.nodeset v(VBN)=0.62 v(VBNC)=0.78 v(VBP)={vdd-1.12} v(VBPC)={vdd-1.22}
+.nodeset v(VBNN)=0.62 v(VBNCN)=0.78 v(VBPN)={vdd-1.12} v(VBPCN)={vdd-1.22}
 .control
+save v(xdut.ramp) v(xdut.vth) v(xdut.cmp)
+tran 0.1n 3u
+let below = v(xdut.vth) - v(xdut.ramp)
+meas tran t_far when below=0.04 fall=1 from=2u
+meas tran t_near when below=0.01 fall=1 from=t_far
+meas tran t_cross when below=0 fall=1 from=t_near
+meas tran t_flip when v(xdut.cmp)=half rise=1 from=t_cross
+let slope = 0.03/(t_near - t_far)
+let decision = t_flip - t_cross
+let slope_v_per_us = slope/1e6
+let decision_ns = decision*1e9
+echo "slope_v_per_us = $&slope_v_per_us"
+echo "decision_ns = $&decision_ns"
+set slope_value = $&slope
+set decision_value = $&decision
+destroy all
+delete all
+
 op
-let vstart = v(vth) - 0.01
-let vstop = v(vth) + 0.01
+let vstart = v(vthn) - 0.01
+let vstop = v(vthn) + 0.01
 dc Vramp $&vstart $&vstop 0.05m
-let half = v(vdd)[0]/2
-meas dc trip when v(xcomparator.y)=$&half
+meas dc trip when v(cmpn)=half
 alter Vramp dc = trip
 op
-noise v(xcomparator.y) Vramp dec 20 1k 50meg
+let fmax = 1/(2*$decision_value)
+noise v(cmpn) Vramp dec 20 1k $&fmax
 let input_uv = inoise_total*1e6
 echo "input_noise_uv = $&input_uv"
-let jitter_ps = 2*sqrt(2)*inoise_total/2e6*1e12
+let jitter_ps = 2*sqrt(2)*inoise_total/$slope_value*1e12
 echo "period_jitter_ps = $&jitter_ps"
 .endc
 .end

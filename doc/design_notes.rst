@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and the fix that went in.
-Figures come from the block benches under ``benches/blocks`` (schematic) unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix that went in. Figures come from
+the block benches under ``benches/blocks`` on the schematic unless an entry says otherwise, and the runs
+named by date were made on 2026-12-24.
 
 Bias
 ----
@@ -62,6 +63,69 @@ False settled error after a rail step at ff, 105 C
    The first step bench compared the current at two different points of the ramp, and the load on RAMP
    changes along the ramp at ff, 105 C, so it showed a 0.19% settled change in I_C that was not there.
    The bench now compares the same point of the previous ramp.
+
+Ramp current ratio set by the bias block's references
+   The first cut copied VBP and VBN straight into I_C and I_D, so the mismatch of the bias block's own
+   PMOS and NMOS reference units, at gm/ID 14 to 18, went into I_C / I_D. Over 20 samples of
+   ``benches/switches_ratio.sp`` the ratio had a sigma of 2.9, 3.9 and 2.2% at tt, ss_cold and ff_hot,
+   and k one of 3.2, 4.0 and 2.5%. The switches now build their own mirrors. One copy of the bias unit
+   feeds a local PMOS diode, two PMOS groups copy it (I_C, and the feed of a local NMOS reference), and
+   I_D and I_H copy that reference. Only the switches' own groups then enter the ratio.
+
+Large mirror units slowed the start after enable
+   With the local mirrors at W=14 L=17 (PMOS) and W=15 L=20 (NMOS) the sigma fell to 0.4 to 0.7%, but
+   the 13 pF of PMOS gates on gp slewed on 3.2 uA for about 3 us after enable, and the oscillator at
+   ss_cold never settled within the enable bench (first edge read as 5.0 us). At a quarter of the area
+   (W=7 L=8.5 and W=7.5 L=10) the first settled edge comes 0.94 us after enable at ss_cold, and the
+   sigma over 20 samples is 0.68, 0.92 and 0.50% for I_C / I_D and 0.72, 0.95 and 0.54% for k, at tt,
+   ss_cold and ff_hot, on the extracted layout (``signoff run signoff/switches.toml``). That is under
+   the 1% aim but not well under it at ss_cold. More area would need more current into gp and gu.
+
+Sinks at 0.28 V with strong inversion
+   gm/ID 6 to 10 does not fit the 0.28 V lower trip point. Two stacked NMOS at gm/ID 10 need about
+   0.31 V at ff, 105 C. The units run at gm/ID 13 with long L, and the drop across the res_high_po in
+   the local reference (XRNC) holds the unit drains 15 to 20 mV above their saturation voltage at ff,
+   105 C, 1.62 V.
+
+PMOS output conductance skewed I_C / I_D
+   I_C's unit drain sits at the common-gate level of the charge switch (1.04 V at ss, -40 C) while the
+   reference group drained into the cascode gate line (0.80 V). At 3.7%/V this read -0.72% at ss_cold.
+   A replica of the charge switch (XMPRS) gives both groups the same drain voltage, and the ratio is
+   +0.2 to +0.35% at every corner.
+
+VTH capacitance changed with the comparator state
+   The first cut steered I_H at the cascode drain, so the switch put 2 fF on VTH while CMP was low and
+   11 fF while high, against a 22 fF plate to VDD, and the tap's fast division of a rail step was 0.40 in
+   one phase and 0.344 in the other. I_H and I_D are now switched at the unit drain below their
+   cascodes, so VTH and RAMP each see one cascode drain in both phases (140.2 and 140.4 fF on VTH at tt
+   without the comparator, ``benches/blocks/ramp_cap.sp``). Both halves of the tap's split are MIM, so
+   the division follows the capacitor corner, with 16 fF of poly, drain and wiring left out of the MIM.
+
+Divider
+-------
+
+Trim switches moved R_TH with the supply
+   At W=8 the top trim switches lost gate drive at 1.62 V, because the higher bits sit up to 0.4 V below
+   VDD, and R_TH at code 32 fell 0.82% from 1.62 to 1.98 V at ss, -40 C (``benches/blocks/supply_terms.sp``).
+   At W=32 (PMOS) and W=16 (NMOS) the change is 0.22%, and 0.003% at code 0, where every switch is off.
+
+Layout
+------
+
+Folded feed device carried less current
+   With the switches' feed XMFU drawn as four W=2 fingers, the extracted block gave I_C 2.62 uA against
+   3.17 uA on the schematic. The kit's models are binned by finger width, so the folded device no longer
+   copied the bias unit. Mirror units and feeds are drawn as the schematic simulates them, one finger of
+   its width.
+
+Latch-up spacing on tall mirror rows
+   Magic's deck reported LU.2 and LU.3 (more than 15 um to a tap) across the mirror rows. Each NMOS row
+   has a p-tie beyond its channels and each PMOS row n-ties on both sides.
+
+CMP and CMPB coupled onto the cascode gate line
+   The first extraction of the switches gave 7.9 fF from CMP to CMPB and 4.8 fF from CMPB to the cascode
+   gate line gc, which is fed through a res_high_po and so kicks at each edge. Separate strips for the
+   steering pairs and spaced tracks brought these to 0.56 and 0.87 fF.
 
 Comparator
 ----------
