@@ -13,9 +13,11 @@ $(DEPS): requirements.txt
 # GDS of the drawn blocks, never committed
 layout: $(DEPS)
 	$(PYTHON) layout/switches.py
+	$(PYTHON) layout/comparator.py
 
 layout-plots: layout
 	$$PYTHON_EXE layout/plot.py switches doc/plots/switches_layout.png
+	$$PYTHON_EXE layout/plot.py comparator doc/plots/comparator_layout.png
 
 sim: $(DEPS) layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
@@ -26,6 +28,7 @@ test: $(DEPS)
 
 signoff: $(DEPS) layout
 	signoff run signoff/switches.toml
+	signoff run signoff/comparator.toml
 	signoff run $(CONFIG)
 
 check: test signoff

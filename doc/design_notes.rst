@@ -213,6 +213,39 @@ Level-shifted mirror traded the delay for the supply change
    With three comparators tried, the supply sensitivity row stays open with its figure until the rest
    of the specification is built. A shorter decision with a VSS-referred trip is what it needs.
 
+Fourth attempt on the supply change: two comparators, neither adopted
+   The fourth attempt tried two comparators against the revised targets (pair source-drain voltage at
+   least 0.15 V at every trip point, each decision at most 4 ns at 2.0 V/us, D's change over 1.62 to
+   1.98 V at most 0.25 ns at ss_cold and 0.5 ns elsewhere). Both met the headroom and missed the delay
+   and supply targets, so the first cut's comparator stays in the top level and supply_sensitivity stays
+   open with its figure.
+
+   The first was a differential chain: the lvt pair into NMOS diode loads with a partial cross-coupled
+   pair (ratio 0.5), their gates lifted 0.2 V by a res_high_po shift bypassed by 98 fF, a current
+   balance at Y through a cascoded PMOS mirror, then an NMOS common-source trip stage. The level shift
+   settles slowly (its gate nodes take 4.8 to 6.4 ns from 10 to 90%), and the offset grows from
+   -2.5 mV at 1.8 V to -7.3 mV at ff, 105 C, 1.62 V, so each decision took 3 to 14 ns and D at code 32
+   and 2.0 V/us moved by -1.8, -2.1 and -2.3 ns from 1.62 to 1.98 V at tt, ss_cold and ff_hot (-6.0 ns
+   at ff_hot and 1.2 V/us). A cross-coupled ratio of 0.75 let the far load node collapse to 0.02 V, and
+   clamping Y at low impedance made its trip current wander by about 13 mV input-referred.
+
+   The second kept the first cut's topology and changed it step by step on ``loop_delay.sp`` with the
+   revised switches. A low-density mirror alone (W=48 L=0.15) doubled the rising decision to 19 ns and
+   gave the pair only 77 mV at code 0, ff, 105 C, 1.62 V, because a W=16 lvt pair has 0.22 V of
+   source-gate voltage there. Two W=2 devices a side lift the common source by 0.18 V, and with the
+   mirror at W=32 L=0.15 the pair keeps at least 0.176 V at every trip point of codes 0 and 32. Y's load
+   merged to two units behind one cascode, an NMOS common-source trip stage and a narrow NMOS diode
+   that clamps Y's high level to a VSS-referred voltage gave D of 39, 51 and 23 ns at tt, ss_cold and
+   ff_hot, moving by +0.36, -0.01 and +2.68 ns at code 32 and 2.0 V/us, and by +1.00 ns at tt and
+   code 0. The rising decision stays at 11 to 18 ns because Y rises from near VSS to the trip on about
+   3 uA, and the falling decision at ff_hot reads negative (a systematic offset that was not traced).
+
+   In the whole oscillator with the revised switches, ``signoff sim`` of the supply bench at ff_hot
+   gave 3.63% for the first cut's comparator (codes 0, 15, 32 and 63: 0.85, 1.81, 2.73 and 3.63%) and
+   3.49% for the second (3.49, 2.88, 2.39 and 1.76%). The second also adds 18 ns of D at ss_cold, where
+   the untrimmed frequency is closest to its window, so it was not taken. What the supply change needs
+   is a rising decision that does not wait for a slow node to cross a reference, at a few ns.
+
 Loop-delay bench read a glitch as the falling crossing
    ``benches/blocks/loop_delay.sp`` looked for the falling RAMP-VTH crossing from 0.9 us, before the
    ramp's top. When the switches reverse, VTH steps down and RAMP minus VTH can glitch through zero

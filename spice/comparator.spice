@@ -75,11 +75,4 @@ XMPS S PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 
 XMPX X PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPY Y PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* estimated wire loads
-Cw_s S VSS 3f
-Cw_x X VSS 2f
-Cw_d2 D2 VSS 2f
-Cw_y Y VSS 3f
-Cw_cmpb CMPB VSS 2f
-Cw_cmp CMP VSS 2f
 .ends comparator

@@ -9,8 +9,9 @@ Xenable VDD VSS EN CMP PD PDB CLK enable
 
 * timing capacitor, 0.4 of C_T to VDD with the RAMP parasitics counted
 * top plates on RAMP so the bottom plates' substrate capacitance sits on the rails
-XCup RAMP VDD sky130_fd_pr__cap_mim_m3_1 w=15.55 l=20
-XCdn RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=23.45 l=20
+* C_T is 1.28 pF, which centres the mid-code frequency on its spread over the corners and crossings
+XCup RAMP VDD sky130_fd_pr__cap_mim_m3_1 w=12.07 l=20
+XCdn RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=18.15 l=20
 
 * estimated wire loads
 Cw_ramp RAMP VSS 4f

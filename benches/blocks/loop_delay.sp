@@ -30,7 +30,9 @@ Vt5 TRIM5 0 {bit5*supply}
 
 Xbias VDD 0 PD PDB VBN VBNC VBP VBPC bias
 Xdivider VDD 0 PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTH divider
-Xcomparator VDD 0 PD PDB VBP VBPC VBN RAMP VTH CMP CMPB comparator
+* the comparator's own supply current is read through Vcomp
+Vcomp VDD VDDCMP 0
+Xcomparator VDDCMP 0 PD PDB VBP VBPC VBN RAMP VTH CMP CMPB comparator
 Xswitches VDD 0 PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH switches
 
 * RAMP forced through 100 ohm, its source current shows when the switches reverse
@@ -49,13 +51,24 @@ Cclk_load CMP 0 10f
 .meas tran delay_fall_ns param='(flip_down-cross_down)*1e9'
 .meas tran loop_d_ns param='2*(delay_rise_ns+delay_fall_ns)'
 
+* cross-check of the reversal times against CMP at half the supply
+.meas tran cmp_up when v(CMP)={supply/2} rise=1 td=0.9u
+.meas tran cmp_down when v(CMP)={supply/2} fall=1 td={1u+rise_time}
+.meas tran cmp_rise_ns param='(cmp_up-cross_up)*1e9'
+.meas tran cmp_fall_ns param='(cmp_down-cross_down)*1e9'
+
 * input pair source-drain voltage at the upper and lower trip points, the lower side
 .meas tran trip_upper_v find v(VTH) when v(RAMP)=v(VTH) rise=1 td=0.9u
 .meas tran trip_lower_v find v(VTH) when v(RAMP)=v(VTH) fall=1 td={1u+rise_time}
 .meas tran vsd_upper_x find par('v(xcomparator.s)-v(xcomparator.x)') when v(RAMP)=v(VTH) rise=1 td=0.9u
-.meas tran vsd_upper_xb find par('v(xcomparator.s)-v(xcomparator.xb)') when v(RAMP)=v(VTH) rise=1 td=0.9u
+.meas tran vsd_upper_xb find par('v(xcomparator.s)-v(xcomparator.d2)') when v(RAMP)=v(VTH) rise=1 td=0.9u
 .meas tran vsd_lower_x find par('v(xcomparator.s)-v(xcomparator.x)') when v(RAMP)=v(VTH) fall=1 td={1u+rise_time}
-.meas tran vsd_lower_xb find par('v(xcomparator.s)-v(xcomparator.xb)') when v(RAMP)=v(VTH) fall=1 td={1u+rise_time}
+.meas tran vsd_lower_xb find par('v(xcomparator.s)-v(xcomparator.d2)') when v(RAMP)=v(VTH) fall=1 td={1u+rise_time}
 .meas tran pair_vsd_upper_v param='min(vsd_upper_x,vsd_upper_xb)'
 .meas tran pair_vsd_lower_v param='min(vsd_lower_x,vsd_lower_xb)'
+
+* comparator supply current, averaged over the ramp and both decisions
+* tail cascode source-drain voltage at the upper trip point
+.meas tran tailc_vsd_upper_v find par('v(xcomparator.tail1)-v(xcomparator.s)') when v(RAMP)=v(VTH) rise=1 td=0.9u
+.meas tran comparator_ua avg par('-i(Vcomp)*1e6') from=1u to={1u+2*rise_time}
 .end

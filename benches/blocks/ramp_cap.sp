@@ -26,8 +26,8 @@ Xcomparator VDD 0 PD PDB VBP VBPC VBN RAMP VTH CMPX CMPBX comparator
 Xswitches VDD 0 PD PDB VBN VBNC VBP VBPC CMPF CMPBF RAMP VTH switches
 
 * timing capacitor as in the top level
-XCup RAMP VDD sky130_fd_pr__cap_mim_m3_1 w=15.55 l=20
-XCdn RAMP 0 sky130_fd_pr__cap_mim_m3_1 w=23.45 l=20
+XCup RAMP VDD sky130_fd_pr__cap_mim_m3_1 w=12.07 l=20
+XCdn RAMP 0 sky130_fd_pr__cap_mim_m3_1 w=18.15 l=20
 Cw_ramp RAMP 0 4f
 
 * RAMP held near 0.4 VDD through 100 H, so an AC current sees only capacitance
