@@ -27,13 +27,12 @@ Xcomparatorn VDDN 0 PDN PDBN VBPN VBPCN VBNN RAMPN VTHN CMPN CMPBN comparator
 Ccmpn CMPN 0 15f
 
 .csparam half={vdd/2}
-.option sparse
 * Starting values for the bias lines. Without them the comparator at its trip point and the bias
 * loops converge only through ngspice's transient fallback.
 .nodeset v(VBNN)=0.62 v(VBNCN)=0.78 v(VBPN)={vdd-1.12} v(VBPCN)={vdd-1.22}
 .control
 save v(xdut.ramp) v(xdut.vth) v(xdut.cmp)
-tran 0.1n 3u
+tran 0.2n 2.6u
 let below = v(xdut.vth) - v(xdut.ramp)
 meas tran t_far when below=0.04 fall=1 from=2u
 meas tran t_near when below=0.01 fall=1 from=t_far
@@ -50,6 +49,8 @@ set decision_value = $&decision
 destroy all
 delete all
 
+* KLU breaks .noise, so the noise runs on the sparse solver, and only after the long transient
+option sparse
 op
 let vstart = v(vthn) - 0.01
 let vstop = v(vthn) + 0.01

@@ -68,7 +68,5 @@ Cclk_load CMP 0 10f
 .meas tran pair_vsd_lower_v param='min(vsd_lower_x,vsd_lower_xb)'
 
 * comparator supply current, averaged over the ramp and both decisions
-* tail cascode source-drain voltage at the upper trip point
-.meas tran tailc_vsd_upper_v find par('v(xcomparator.tail1)-v(xcomparator.s)') when v(RAMP)=v(VTH) rise=1 td=0.9u
 .meas tran comparator_ua avg par('-i(Vcomp)*1e6') from=1u to={1u+2*rise_time}
 .end
