@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/timebase.toml
 SIM_DIR := build/signoff/timebase.sim.osc/spec/osc/tt
 
-.PHONY: sim check test signoff layout tables plots review results clean crossings trim-sweep railstep-scan
+.PHONY: sim check test signoff layout layout-plots extract tables plots review results clean crossings trim-sweep railstep-scan loop-delay
 
 DEPS := build/.requirements
 
@@ -44,16 +44,24 @@ plots: sim
 clean:
 	rm -rf build
 
+# extracted netlists of the drawn blocks, for the runs below
+extract: layout
+	signoff extract signoff/comparator.toml
+	signoff extract signoff/switches.toml
+
 # longer runs, outside CI; their tables are recorded in doc/design_notes.rst
-crossings: $(DEPS)
-	$(PYTHON) tools/crossings.py
+crossings: extract
+	$(PYTHON) tools/crossings.py --extracted
 
-trim-sweep: $(DEPS)
-	$(PYTHON) tools/trim_sweep.py --corner tt
+trim-sweep: extract
+	$(PYTHON) tools/trim_sweep.py --corner tt --extracted
 
-railstep-scan: $(DEPS)
-	$(PYTHON) tools/railstep_scan.py --corner tt
-	$(PYTHON) tools/railstep_scan.py --corner ss_cold
+railstep-scan: extract
+	$(PYTHON) tools/railstep_scan.py --corner tt --extracted
+	$(PYTHON) tools/railstep_scan.py --corner ss_cold --extracted
+
+loop-delay: extract
+	$(PYTHON) tools/loop_delay_table.py --extracted
 
 review: $(DEPS)
 	$(PYTHON) tools/review.py

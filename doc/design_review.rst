@@ -92,6 +92,117 @@ that covers it now. Results quoted here are schematic figures from the named run
        from block benches, and be compared with the transistors at one ripple frequency.
      - Not built yet. The model and its ripple comparison are on the pending list.
 
+Second review, after the first cut
+----------------------------------
+
+The first cut was read again against the revised plan, its netlists, benches and design notes, and
+cases were worked by hand. Rows S1 to S7 are that review's cases, and rows F1 to F8 are findings from
+reading the first cut's waveforms and sign-off run. Figures are from the sign-off run of 2026-12-24
+(comparator and switches extracted, the other blocks schematic) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - The pair's headroom was set at the mid-code lower trip point. At code 0 the lower trip point is
+       0.31 to 0.32 V at ff, 105 C, 1.62 V, so the pair keeps far less than 0.15 V.
+     - Blocks supply_sensitivity at ff_hot
+     - Two comparators with the headroom were tried (at least 0.176 V at codes 0 and 32). Neither was
+       adopted, because both missed the delay targets. The adopted comparator keeps 0.028 V at code 0
+       and 0.043 V at code 32 at ff_hot, 1.62 V.
+     - ``make loop-delay`` (``tools/loop_delay_table.py``) prints the pair's source-drain voltage at
+       both trip points at codes 0 and 32. Open: supply_sensitivity is on the pending list.
+   * - S2
+     - VTH's fast division depended on the comparator state (0.40 against 0.344), and only one half of
+       the tap's split followed the MIM corner.
+     - Keeps ripple open
+     - I_H is switched below its cascode, both halves of the split are MIM, and the split is set with the
+       extracted comparator to 0.398 and 0.403 in the two states at tt.
+     - ``benches/blocks/ramp_cap.sp`` on the extracted blocks, and ``make railstep-scan`` at tt and
+       ss_cold, whose tables are in the design notes.
+   * - S3
+     - The delay budget ignored the other supply terms (trim switches, currents, divisions, dump nodes).
+     - Blocks supply_sensitivity at ss_cold
+     - The trim switches are four times wider. The budget table, term by term, is in the design notes.
+     - ``benches/blocks/supply_terms.sp`` at the three corners, and the supply bench (0.31% at ss_cold).
+   * - S4
+     - Centring the mid code on the window's middle ignores the passives' lopsided spread.
+     - Blocks freq_midcode at the ff, -40 C crossing
+     - C_T is 1.28 pF, which puts the lowest and highest mid-code frequencies over the corners and
+       crossings at nearly equal ratios inside the window.
+     - ``make crossings``, table in the design notes.
+   * - S5
+     - CI could pass 30 minutes with the drawn blocks and the mismatch rows at three corners.
+     - Partly wrong (8 cores)
+     - The jitter transient no longer runs on the sparse solver, which took it from about 17 to 5
+       minutes.
+     - ``.ci/run`` prints its wall time.
+   * - S6
+     - The ramp and hysteresis mirrors ran at gm/ID 14 to 18 and copied the bias block's references,
+       so k and I_C / I_D varied by 2 to 4% (one sigma).
+     - Left the mismatch rows with no margin
+     - Local mirrors in the switches at long L. Sigma of I_C / I_D is 0.68, 0.92 and 0.50%, and of k
+       0.72, 0.95 and 0.54% at tt, ss_cold and ff_hot, extracted.
+     - signoff/switches.toml rows ratio_sigma and k_sigma (20 samples a corner), and the mismatch rows of
+       signoff/timebase.toml at three corners.
+   * - S7
+     - The rising decision waits for X to slew on over 100 fF, the falling one slows without pair
+       headroom, and Y trips a VDD/2 inverter.
+     - Blocks supply_sensitivity and ripple
+     - Not fixed. The fourth attempt (two comparators) is recorded in the design notes.
+     - ``make loop-delay``, and signoff/comparator.toml rows decision_rise and decision_fall (open).
+   * - F1
+     - The oscillator benches ran with trapezoidal integration, which rang at every CMP edge.
+     - Spikes on CLK and false currents
+     - Every signoff bench runs with gear (``[spice] options``), and so do the block benches.
+     - Every run of signoff/timebase.toml. The tt frequency moved by 0.3% on the first cut.
+   * - F2
+     - tools/kit.py fell back to a fixed kit path when PDK_ROOT was unset.
+     - A run could use another kit silently
+     - It stops with a message naming PDK_ROOT.
+     - ``tests/test_kit.py``.
+   * - F3
+     - The jitter bench took a fixed 2 V/us slope and a 10 ns decision.
+     - The estimate did not follow the corner
+     - The bench runs the oscillator beside the noise circuit and takes the ramp's slope at the upper
+       trip point and the decision time from it (2.38 V/us and 12.0 ns at tt, extracted).
+     - jitter at tt in signoff/timebase.toml, still labelled an estimate.
+   * - F4
+     - Local loops (the comparator's swing clamps and the bias loop) had no stability evidence.
+     - Specification asks for it
+     - A 5% current step into the bias core, with the unit current's overshoot and settling, as two
+       rows of signoff/timebase.toml. The comparator's clamps were step-tested at the block level.
+     - bias_loop_overshoot (at most 0.38%) and bias_loop_settling (at most 211 ns) at the three corners.
+       The clamp step is recorded in the design notes, not as a row.
+   * - F5
+     - Case 7 of the first review (RAMP minus VTH within 0.5% of a rail step) was open at ss_cold.
+     - Risks ripple
+     - The tap's split is MIM on both sides and balanced to RAMP's division.
+     - ``make railstep-scan`` at ss_cold. The ripple row is still open.
+   * - F6
+     - Case 8 of the first review (sinks at the lower trip point at ff, 105 C, 1.62 V at codes 11, 32 and
+       63) was open.
+     - Minor
+     - The sinks keep 13 to 15 mV above their saturation voltages at 0.28 V there.
+     - ``benches/blocks/supply_terms.sp`` and ``benches/switches_ratio.sp``. A trimmed-code crossing
+       run at codes 11 and 63 was not made.
+   * - F7
+     - Drawn mirror units folded into narrow fingers copy a different model bin.
+     - Moves I_C by 17%
+     - Mirror units and feeds are drawn as one finger of the schematic's width.
+     - signoff/switches.toml row ratio on the extracted layout.
+   * - F8
+     - The rail-step tracking and decision sensitivity now depend on the switches' local mirror lines.
+     - Ripple rose from 1.75% to 3.81% at ss_cold, 2.9 MHz
+     - Not fixed. Decoupling gp to VDD or gc to VSS brought 3.56% to 2.4% in a trial.
+     - ripple rows of signoff/timebase.toml (open).
+
 Review runs
 -----------
 
