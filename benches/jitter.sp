@@ -1,6 +1,7 @@
 jitter: period jitter estimate from .noise at the upper trip point
-* The comparator sits at its trip point with the divider on INN, and the noise at CMP is referred to
-* RAMP. The running oscillator beside it gives the corner's own ramp slope at the upper trip point and
+* The comparator sits at its trip point with the divider on INN, and the noise at the first stage's
+* output X is referred to RAMP. X stays linear within a few mV of the trip, so a 0.5 mV sweep finds a
+* point that serves, and the later stages add little once referred to the input. The running oscillator beside it gives the corner's own ramp slope at the upper trip point and
 * the decision time, which bounds the noise bandwidth at 1/(2 t_d). Two independent crossings a
 * period each cost 2 sigma_v / slope. Devices are silent in transient, so this is an estimate.
 .include spice/timebase.spice
@@ -54,12 +55,12 @@ option sparse
 op
 let vstart = v(vthn) - 0.01
 let vstop = v(vthn) + 0.01
-dc Vramp $&vstart $&vstop 0.05m
+dc Vramp $&vstart $&vstop 0.5m
 meas dc trip when v(cmpn)=half
 alter Vramp dc = trip
 op
 let fmax = 1/(2*$decision_value)
-noise v(cmpn) Vramp dec 20 1k $&fmax
+noise v(xcomparatorn.x) Vramp dec 20 1k $&fmax
 let input_uv = inoise_total*1e6
 echo "input_noise_uv = $&input_uv"
 let jitter_ps = 2*sqrt(2)*inoise_total/$slope_value*1e12
