@@ -267,6 +267,13 @@ Probes of inner nets that the layout does not label
    point failed on the extracted netlist. Benches probe only nets that the extracted netlist keeps
    (S, X, D2 and Y).
 
+Jitter bench slow on the extracted comparator
+   With the drawn comparator the jitter bench took about 16 minutes at tt in the sign-off run. The
+   operating point at each of 400 points of the trip sweep needed gmin stepping. The noise is now read
+   at the first stage's output X, which stays linear within a few mV of the trip, so a 0.5 mV sweep
+   serves. At tt, extracted, the input noise read 306 uV against 321 uV at CMP with the fine sweep, and
+   the run took under 2 minutes with ``tools/run_deck.py``.
+
 Switches' local mirrors brought rail steps into the ramp currents
    With the revised switches and both drawn blocks extracted, ripple at ss_cold and 2.9 MHz rose to
    3.81% (sign-off run), against 1.75% for the first cut. Runs of ``benches/ripple.sp`` at ss_cold and

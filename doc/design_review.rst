@@ -140,8 +140,8 @@ reading the first cut's waveforms and sign-off run. Figures are from the sign-of
    * - S5
      - CI could pass 30 minutes with the drawn blocks and the mismatch rows at three corners.
      - Partly wrong (8 cores)
-     - The jitter transient no longer runs on the sparse solver, which took it from about 17 to 5
-       minutes.
+     - The jitter bench reads its noise at the first stage's output with a coarser trip sweep, which
+       took it from about 16 minutes to under 2 at tt.
      - ``.ci/run`` prints its wall time.
    * - S6
      - The ramp and hysteresis mirrors ran at gm/ID 14 to 18 and copied the bias block's references,
@@ -177,9 +177,11 @@ reading the first cut's waveforms and sign-off run. Figures are from the sign-of
      - Local loops (the comparator's swing clamps and the bias loop) had no stability evidence.
      - Specification asks for it
      - A 5% current step into the bias core, with the unit current's overshoot and settling, as two
-       rows of signoff/timebase.toml. The comparator's clamps were step-tested at the block level.
+       rows of signoff/timebase.toml, and a 1 mV input step at the comparator's trip point, with the
+       first and second stages' overshoot, as two rows of signoff/comparator.toml.
      - bias_loop_overshoot (at most 0.38%) and bias_loop_settling (at most 211 ns) at the three corners.
-       The clamp step is recorded in the design notes, not as a row.
+       first_stage_overshoot and second_stage_overshoot show none at the three corners, extracted, and
+       the stages settle within 2% in 77 to 94 ns.
    * - F5
      - Case 7 of the first review (RAMP minus VTH within 0.5% of a rail step) was open at ss_cold.
      - Risks ripple

@@ -28,7 +28,7 @@ def main(source, target, window=1.0e-6):
     bottom.legend(loc="upper right", fontsize=8)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-    figure.suptitle("osc bench, schematic, tt 1.8 V 27 C, mid code", fontsize=9)
+    figure.suptitle("osc bench, tt 1.8 V 27 C, mid code, comparator and switches extracted", fontsize=9)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
