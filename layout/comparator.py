@@ -9,8 +9,6 @@ import re
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices as dev  # noqa: E402
 import switches as scheme  # noqa: E402
@@ -284,44 +282,8 @@ def build(path, netlist=NETLIST, cell=CELL, ports=PORTS, rows=ROWS, apart=KEEP_A
             layout.add("lvtn", box[0] + dev.WELL_MARGIN - margin, box[1] + dev.WELL_MARGIN - margin,
                        box[2] - dev.WELL_MARGIN + margin, box[3] - dev.WELL_MARGIN + margin)
 
-    # tracks, stubs and vias
-    pins = {}
-    for tracks, terminals in channels:
-        for net, ty in tracks.items():
-            xs = [t.x for t in terminals if t.net == net] or [dev.VIA_END]
-            for t in terminals:
-                if t.net != net:
-                    continue
-                layout.add("met1", t.x - dev.WIRE // 2, min(ty - dev.VIA_END, t.y0),
-                           t.x + dev.WIRE // 2, max(ty + dev.VIA_END, t.y1))
-                layout.add("via", t.x - dev.VIA // 2, ty - dev.VIA // 2, t.x + dev.VIA // 2, ty + dev.VIA // 2)
-            ends = [x for x in (spine_x.get(net), vss_x if net == "VSS" else None) if x is not None]
-            for x in ends:
-                layout.add("via", x - dev.VIA // 2, ty - dev.VIA // 2, x + dev.VIA // 2, ty + dev.VIA // 2)
-            if net in spans:
-                spans[net].append(ty)
-            x0, x1 = min(xs + ends) - dev.VIA_END, max(xs + ends) + dev.VIA_END
-            x1 = max(x1, x0 + scheme.MIN_TRACK)
-            track = (x0, ty - dev.WIRE // 2, x1, ty + dev.WIRE // 2)
-            layout.add("met2", *track)
-            pins.setdefault(net, ("met2", track))
-
-    for net, x in spine_x.items():
-        spine = (x - dev.WIRE // 2, min(spans[net]) - dev.VIA_END, x + dev.WIRE // 2, max(spans[net]) + dev.VIA_END)
-        layout.add("met1", *spine)
-        pins[net] = ("met1", spine)
-
-    layout.extend(dev.ring("p", ring_x0, ring_y0, ring_x1, ring_y1, scheme.RING_WIDTH))
-
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    top_cell = lib.new_cell(cell)
-    layout.write(top_cell)
-    for net in ports:
-        layer, box = pins[net]
-        dev.label(top_cell, layer, net, *box)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(path)
+    scheme.finish(layout, channels, spine_x, spans, vss_x, (ring_x0, ring_y0, ring_x1, ring_y1), path, cell,
+                  ports)
     return (ring_x1 - ring_x0) / 1000, (ring_y1 - ring_y0) / 1000
 
 

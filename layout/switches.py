@@ -190,6 +190,47 @@ def nets_of(terminals):
     return list(dict.fromkeys(t.net for t in sorted(terminals, key=lambda t: t.x)))
 
 
+def finish(layout, channels, spine_x, spans, vss_x, ring, path, cell, ports):
+    """Tracks with their stubs and vias, the spines, the tie ring and the port labels, then the GDS."""
+    pins = {}
+    for tracks, terminals in channels:
+        for net, ty in tracks.items():
+            xs = [t.x for t in terminals if t.net == net] or [dev.VIA_END]
+            for t in terminals:
+                if t.net != net:
+                    continue
+                layout.add("met1", t.x - dev.WIRE // 2, min(ty - dev.VIA_END, t.y0),
+                           t.x + dev.WIRE // 2, max(ty + dev.VIA_END, t.y1))
+                layout.add("via", t.x - dev.VIA // 2, ty - dev.VIA // 2, t.x + dev.VIA // 2, ty + dev.VIA // 2)
+            ends = [x for x in (spine_x.get(net), vss_x if net == "VSS" else None) if x is not None]
+            for x in ends:
+                layout.add("via", x - dev.VIA // 2, ty - dev.VIA // 2, x + dev.VIA // 2, ty + dev.VIA // 2)
+            if net in spans:
+                spans[net].append(ty)
+            x0, x1 = min(xs + ends) - dev.VIA_END, max(xs + ends) + dev.VIA_END
+            x1 = max(x1, x0 + MIN_TRACK)
+            track = (x0, ty - dev.WIRE // 2, x1, ty + dev.WIRE // 2)
+            layout.add("met2", *track)
+            pins.setdefault(net, ("met2", track))
+
+    for net, x in spine_x.items():
+        spine = (x - dev.WIRE // 2, min(spans[net]) - dev.VIA_END, x + dev.WIRE // 2, max(spans[net]) + dev.VIA_END)
+        layout.add("met1", *spine)
+        pins[net] = ("met1", spine)
+
+    layout.extend(dev.ring("p", *ring, RING_WIDTH))
+
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top_cell = lib.new_cell(cell)
+    layout.write(top_cell)
+    for net in ports:
+        layer, box = pins[net]
+        dev.label(top_cell, layer, net, *box)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(path)
+
+
 def build(path, cell=CELL, ports=PORTS, devices=DEVICES, resistors=RESISTORS, rows=ROWS, apart=KEEP_APART,
           wide=WIDE):
     """Draws the rows with their channels, spines, ties and ring; returns the width and height in um."""
@@ -270,44 +311,7 @@ def build(path, cell=CELL, ports=PORTS, devices=DEVICES, resistors=RESISTORS, ro
             if y0 < well[3] + dev.R["diff/tap.9"] and y1 > well[1] - dev.R["diff/tap.9"]:
                 raise ValueError("a row without a well lies between the PMOS rows, which share one n-well")
 
-    # tracks, stubs and vias
-    pins = {}
-    for tracks, terminals in channels:
-        for net, ty in tracks.items():
-            xs = [t.x for t in terminals if t.net == net] or [dev.VIA_END]
-            for t in terminals:
-                if t.net != net:
-                    continue
-                layout.add("met1", t.x - dev.WIRE // 2, min(ty - dev.VIA_END, t.y0),
-                           t.x + dev.WIRE // 2, max(ty + dev.VIA_END, t.y1))
-                layout.add("via", t.x - dev.VIA // 2, ty - dev.VIA // 2, t.x + dev.VIA // 2, ty + dev.VIA // 2)
-            ends = [x for x in (spine_x.get(net), vss_x if net == "VSS" else None) if x is not None]
-            for x in ends:
-                layout.add("via", x - dev.VIA // 2, ty - dev.VIA // 2, x + dev.VIA // 2, ty + dev.VIA // 2)
-            if net in spans:
-                spans[net].append(ty)
-            x0, x1 = min(xs + ends) - dev.VIA_END, max(xs + ends) + dev.VIA_END
-            x1 = max(x1, x0 + MIN_TRACK)
-            track = (x0, ty - dev.WIRE // 2, x1, ty + dev.WIRE // 2)
-            layout.add("met2", *track)
-            pins.setdefault(net, ("met2", track))
-
-    for net, x in spine_x.items():
-        spine = (x - dev.WIRE // 2, min(spans[net]) - dev.VIA_END, x + dev.WIRE // 2, max(spans[net]) + dev.VIA_END)
-        layout.add("met1", *spine)
-        pins[net] = ("met1", spine)
-
-    layout.extend(dev.ring("p", ring_x0, ring_y0, ring_x1, ring_y1, RING_WIDTH))
-
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    top_cell = lib.new_cell(cell)
-    layout.write(top_cell)
-    for net in ports:
-        layer, box = pins[net]
-        dev.label(top_cell, layer, net, *box)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(path)
+    finish(layout, channels, spine_x, spans, vss_x, (ring_x0, ring_y0, ring_x1, ring_y1), path, cell, ports)
     return (ring_x1 - ring_x0) / 1000, (ring_y1 - ring_y0) / 1000
 
 
