@@ -81,6 +81,12 @@ Large mirror units slowed the start after enable
    ss_cold and ff_hot, on the extracted layout (``signoff run signoff/switches.toml``). That is under
    the 1% aim but not well under it at ss_cold. More area would need more current into gp and gu.
 
+Bias left in its zero-current state by a DC start
+   With a plain operating point the bias block stayed off at ss_cold in ``benches/switches_ratio.sp``
+   and ``benches/blocks/ramp_cap.sp``, so their currents read near zero. The ratio bench now releases
+   the bias from a power-down pulse at 200 ns, as the part does. ``ramp_cap.sp`` still starts from its
+   operating point, so its ss_cold figures are not used.
+
 Sinks at 0.28 V with strong inversion
    gm/ID 6 to 10 does not fit the 0.28 V lower trip point. Two stacked NMOS at gm/ID 10 need about
    0.31 V at ff, 105 C. The units run at gm/ID 13 with long L, and the drop across the res_high_po in

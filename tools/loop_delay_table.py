@@ -10,14 +10,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from kit import CORNERS  # noqa: E402
-from run_deck import measures, run  # noqa: E402
+from run_deck import DRAWN, extracted_netlist, measures, run  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "loop_delay.sp"
 OUT = ROOT / "build" / "loop_delay"
 SUPPLIES = [1.62, 1.98]
 SLOPES = [2.0, 1.2]
 CODES = [0, 32]
-DRAWN = ["comparator", "switches"]
 
 
 def deck(extracted):
@@ -26,10 +25,7 @@ def deck(extracted):
         return DECK
     text = DECK.read_text()
     for cell in DRAWN:
-        netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-        if not netlist.is_file():
-            raise SystemExit(f"no extracted netlist {netlist}: run signoff extract first")
-        text = text.replace(f"spice/{cell}.spice", str(netlist))
+        text = text.replace(f"spice/{cell}.spice", str(extracted_netlist(cell)))
     path = OUT / "loop_delay_extracted.sp"
     path.write_text(text)
     return path

@@ -22,14 +22,22 @@ def corner_fields(name):
 
 
 CELLS = ["bias", "divider", "comparator", "switches", "enable"]
+DRAWN = ["comparator", "switches"]
+
+
+def extracted_netlist(cell):
+    """A drawn block's netlist from signoff extract; a missing one stops the run."""
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not path.is_file():
+        raise SystemExit(f"no extracted netlist {path}: run make extract first")
+    return path
 
 
 def cell_includes(extracted=False):
     """The blocks for a deck that instantiates them by name, as signoff would supply them."""
     lines = []
     for cell in CELLS:
-        drawn = ROOT / "build" / "extracted" / f"{cell}.spice"
-        path = drawn if extracted and drawn.is_file() else ROOT / "spice" / f"{cell}.spice"
+        path = extracted_netlist(cell) if extracted and cell in DRAWN else ROOT / "spice" / f"{cell}.spice"
         lines.append(f'.include "{path}"')
     return "\n".join(lines) + "\n"
 
