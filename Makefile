@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/timebase.toml
 SIM_DIR := build/signoff/timebase.sim.osc/spec/osc/tt
 
-.PHONY: sim check test signoff layout layout-plots extract tables plots review results clean crossings trim-sweep railstep-scan loop-delay
+.PHONY: sim check test signoff layout layout-plots extract tables plots review results clean crossings trim-sweep railstep-scan loop-delay ripple-sweep
 
 DEPS := build/.requirements
 
@@ -62,6 +62,10 @@ railstep-scan: extract
 
 loop-delay: extract
 	$(PYTHON) tools/loop_delay_table.py --extracted
+
+# the model's long ripple sweep at the three corners, with the transistors at 2.9 MHz
+ripple-sweep: extract
+	$(PYTHON) tools/ripple_sweep.py
 
 review: $(DEPS)
 	$(PYTHON) tools/review.py

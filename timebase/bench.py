@@ -63,8 +63,9 @@ def supply(run_dir):
     figure("freq_change_pct", worst)
 
 
-def ripple(run_dir, ripple_start):
-    wave = read_wrdata(run_dir / "ripple.txt")
+def ripple_deviation(path, ripple_start):
+    """Reference period before the ripple, and the peak deviation from it over 40 cycles."""
+    wave = read_wrdata(path)
     vdd = float(np.mean(wave["v(vdd)"]))
     clock = wave["v(clk)"]
     rising, _ = edges(wave.time, clock, vdd)
@@ -72,7 +73,11 @@ def ripple(run_dir, ripple_start):
     if len(before) < 9:
         raise MeasurementError(f"{len(before)} rising edges before the ripple, 9 needed")
     reference = (before[-1] - before[-9]) / 8
-    deviation = peak_period_deviation(wave.time, clock, vdd, reference, cycles=40, start=ripple_start)
+    return reference, peak_period_deviation(wave.time, clock, vdd, reference, cycles=40, start=ripple_start)
+
+
+def ripple(run_dir, ripple_start):
+    reference, deviation = ripple_deviation(run_dir / "ripple.txt", ripple_start)
     figure("reference_period_ns", reference * 1e9)
     figure("period_dev_pct", 100 * deviation)
 

@@ -24,12 +24,13 @@ def corner_header(path, temp=None):
     return text
 
 
-def oscillator_deck(header, netlist, code, supply, stop="5.1u"):
+def oscillator_deck(header, netlist, code, supply, stop="5.1u", top=ROOT / "spice" / "timebase.spice"):
+    """The harness around the top level; top=None when the netlist holds the timebase itself."""
     return "\n".join([
         f"oscillator at code {code}",
         header,
         f'.include "{netlist}"',
-        f'.include "{ROOT / "spice" / "timebase.spice"}"',
+        f'.include "{top}"' if top else "",
         f'.include "{ROOT / "benches" / "harness.inc"}"',
         f".param code={code}",
         f"Vsupply vsrc 0 {supply}",
@@ -46,10 +47,13 @@ def oscillator_deck(header, netlist, code, supply, stop="5.1u"):
     ]) + "\n"
 
 
-def run_deck(deck, folder):
+def run_deck(deck, folder, osdi=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    init = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+    if osdi:
+        init += f"osdi {osdi}\n"
+    (folder / ".spiceinit").write_text(init)
     (folder / "run.sp").write_text(deck)
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(proc.stdout + proc.stderr)
@@ -58,9 +62,10 @@ def run_deck(deck, folder):
     return folder
 
 
-def frequency(header, netlist, code, supply, folder):
-    """Settled frequency at one trim code, in Hz."""
-    run_deck(oscillator_deck(header, netlist, code, supply), folder)
+def frequency(header, netlist, code, supply, folder, osdi=None):
+    """Settled frequency at one trim code, in Hz. A model netlist (with its osdi) holds the timebase itself."""
+    top = None if osdi else ROOT / "spice" / "timebase.spice"
+    run_deck(oscillator_deck(header, netlist, code, supply, top=top), folder, osdi=osdi)
     wave = read_wrdata(Path(folder) / "clock.txt")
     try:
         freq, _ = frequency_duty(wave.time, wave["v(clk)"], supply)

@@ -1,0 +1,37 @@
+model fit: reversal delays and RAMP's parasitic capacitance, RAMP forced once up and down through the trip points
+* The timebase without its timing capacitor and with RAMP and VTH brought out. RAMP is driven
+* through 100 ohm, so the source's current is the switches' current into RAMP.
+.param supply=1.8 code=32 slope=2.0 top=0.9 bottom=0.3
+.param start=1.6u
+.param travel={(top-bottom)/(slope*1e6)}
+.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
+
+Vsupply VDD 0 {supply}
+Ven EN 0 pwl(0 0 100n 0 105n {supply})
+Vt0 TRIM0 0 {bit0*supply}
+Vt1 TRIM1 0 {bit1*supply}
+Vt2 TRIM2 0 {bit2*supply}
+Vt3 TRIM3 0 {bit3*supply}
+Vt4 TRIM4 0 {bit4*supply}
+Vt5 TRIM5 0 {bit5*supply}
+
+Xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK RAMP VTH timebase_open
+Cclk CLK 0 0.2p
+
+* up through the upper trip point, a pause, then down through the lower one
+Vramp ramp_src 0 pwl(0 {bottom} {start} {bottom} {start+travel} {top} {start+travel+100n} {top}
++ {start+2*travel+100n} {bottom})
+Rramp ramp_src RAMP 100
+
+.option method=gear
+.tran 0.1n {start+2*travel+120n}
+.control
+save v(RAMP) v(VTH) i(Vramp)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata decision.txt v(RAMP) v(VTH) i(Vramp)
+.endc
+.end
