@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/timebase.toml
 SIM_DIR := build/signoff/timebase.sim.osc/spec/osc/tt
 
-.PHONY: sim check test signoff layout layout-plots extract tables plots review results clean crossings trim-sweep railstep-scan loop-delay ripple-sweep
+.PHONY: sim check test signoff layout layout-plots extract tables plots review results clean crossings trim-sweep railstep-scan loop-delay ripple-sweep curves
 
 DEPS := build/.requirements
 
@@ -55,6 +55,9 @@ crossings: extract
 
 trim-sweep: extract
 	$(PYTHON) tools/trim_sweep.py --corner tt --extracted
+
+curves: extract
+	$(PYTHON) tools/datasheet_curves.py
 
 railstep-scan: extract
 	$(PYTHON) tools/railstep_scan.py --corner tt --extracted

@@ -8,7 +8,8 @@ ripple: 50 mV square ripple on the rail through 1 ohm, 1 ns edges
 Vsupply vsrc 0 pulse({vdd} {vdd+0.05} {ripple_start} 1n 1n {half-1n} {2*half})
 Ven en_src 0 pwl(0 0 100n 0 105n {vdd})
 
-.tran 1n 15u
+* A 1 ns step reads the period 0.3% short, so the step is held to 0.2 ns.
+.tran 1n 15u 0 0.2n
 .control
 set wr_singlescale
 set wr_vecnames

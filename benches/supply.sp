@@ -6,7 +6,8 @@ supply: frequency across 1.62 to 1.98 V at codes 0, 15, 32 and 63
 Vsupply vsrc 0 {supply}
 Ven en_src 0 pwl(0 0 100n 0 105n {supply})
 
-.tran 1n 4.2u
+* A 1 ns step reads the period 0.3% short, so the step is held to 0.2 ns.
+.tran 1n 4.2u 0 0.2n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -529,3 +529,70 @@ Ripple concentrated at the falling decision
    decision moves it by 0.82%. At the lower trip point the comparator's pair is near triode and turns the
    common-mode step into a differential error. This is open, with the comparator's supply change of D at
    ff, 105 C, which has the same cause.
+
+Ramp capacitance bench fell back to a transient operating point when cold
+   With the comparator and switches extracted, ``benches/blocks/ramp_cap.sp`` at tt, 1.8 V found no
+   operating point at -40 C (8 of 8 tries) or at -10 C (6 of 8), and ngspice fell back to a transient
+   one. The comparator then sat in a state that put 37 fF more on RAMP with CMP high (1.3175 pF against
+   1.2802 pF at 27 C), which made the C_T part of the drift split +1.15% at -40 C. The curves now take
+   C_T from a transient bench in ``tools/datasheet_curves.py``: the bias is released from power-down,
+   CMP is held, and RAMP is swept up and down at the ramp's slope, the capacitance being the difference
+   of the rising and falling source currents (1.2855, 1.2873 and 1.2917 pF at -40, 27 and 105 C).
+
+Project tools integrated trapezoidally
+   signoff's header carries ``method=gear`` from ``signoff/timebase.toml``, but the header that
+   ``tools/kit.py`` writes for the project's own runs carried no method, so the trim sweep, the crossing
+   runs and the rail-step scans recorded above were made with trapezoidal integration, which rings at
+   the CMP edges. With gear, code 32 at tt gives 4.9339 MHz against 4.9139, the code nearest 5.0 MHz moves
+   from 34 to 33, and the trim step runs 0.71 to 1.46% with a mean of 1.01% (``make curves``). The kit
+   header now sets gear and the seed as signoff's does. The tables above are kept as they were run.
+
+Oscillator benches' 1 ns step read the period short
+   ``.tran 1n`` leaves the largest time step at 1 ns. At tt, code 32, extracted blocks, the oscillator
+   gave 4.9339, 4.9248, 4.9186 and 4.9178 MHz at largest steps of 1, 0.5, 0.2 and 0.1 ns, so the 1 ns
+   step read the period 0.33% short. The osc, supply and ripple benches and the command benches'
+   oscillator deck now hold the step to 0.2 ns, which is within 0.02% of 0.1 ns and takes about three
+   times as long.
+
+Drift split does not close at 105 C
+   At tt, 1.8 V, code 33 (``make curves``), the parts of the period change from 27 C, each from its block
+   bench, add up to the simulated change within 0.26% from -40 to 60 C but are 0.70% over at 105 C. The
+   oscillator's own delay, its period less the ramp times from the trip points and slopes seen in the
+   oscillator, grows 1.39 ns from 27 to 105 C, while ``benches/blocks/loop_delay.sp`` at the ramp's slope
+   gives 2.65 ns. That 1.26 ns gap, 0.63% of the period, is most of the miss, and its cause is not found.
+   It is consistent with the model fit's finding that the decisions take longer when the switches
+   toggle at the clock rate than on a lone ramp.
+
+Model
+-----
+
+Model latch held both currents partly on
+   The first model's comparator latch, q = tanh(u + 2q), rests at q = 0.957 with no input rather than
+   at 1, so near each trip point 2% of the other ramp current stayed on and the lag started before the
+   latch flipped. The model ran 0.9 ns a period off its own fitted delays. The feedback is now 4, which
+   rests at 0.9993, and the lag follows tanh(4q) normalised to its rest value, so it stays put until
+   the latch flips.
+
+Ramp currents in the oscillator differ from their held values
+   Fitted from currents held with CMP fixed and from delays on a single linear ramp, the model ran 2.6%
+   (then, with the latch mended, 1.7%) fast against the transistors at tt. In the transistor oscillator
+   RAMP rises at 2.405 to 2.42 V/us in mid phase against I_C / C_T = 2.456 V/us from the held current,
+   and rises faster just after each reversal, so the switching at the clock rate leaves I_C about 1.5%
+   low through the phase. The delays also depend on that history (12.5 ns for the rising decision in
+   the oscillator against 12.1 ns on a lone ramp). The currents and delays now come from a bench that
+   forces RAMP in a triangle turning 6 ns after each reversal, so the switches toggle at about the
+   clock rate, and each decision's delay is taken as that of an ideal switch between the phase-average
+   currents that moves the same charge in the 45 ns after the crossing. Model against transistors:
+   0.70% at tt, 0.49% at ss_cold and 0.11% at ff_hot (work-tree runs, extracted blocks).
+
+Zero pulse width held the triangle at its top
+   ``pulse`` with a zero pulse width takes the run's length as its width, so the first triangle bench
+   held RAMP at its top and read I_D from a held ramp. The pulse width is now 1 ps.
+
+Supply ramp mixed capacitance with the mirrors' answer
+   RAMP's and VTH's capacitance to VDD was first read from the currents while VDD ramped 50 mV in 20
+   ns, up and back. With CMP high the discharge cascode's gate line answers the supply within a few ns,
+   so the shares to VDD read 0.37 and 0.13 in that phase against 0.40 and 0.27 with CMP low, partly
+   from that answer. The shares are now the charge that a 1 ns supply step puts into each held node
+   within 3 ns, which takes in the cascode's fast kick as the oscillator sees it, and the slower answer
+   of I_C and I_D is fitted separately as a band-pass with its own time constants.

@@ -27,3 +27,4 @@ def test_header_names_the_corner_files(monkeypatch, tmp_path):
     assert f".include {combined}/corners/ss.spice" in text
     assert "res_high__cap_high.spice" in text
     assert ".temp -40" in text and ".param vdd=1.62" in text
+    assert "method=gear" in text

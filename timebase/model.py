@@ -1,7 +1,6 @@
 """Fit of the Verilog-A model from block benches at one corner, and its period against the transistors."""
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -149,7 +148,7 @@ def band_pass(time, response):
 
 def charge(header, netlist, supply, tap_open, rth, folder):
     """Currents, capacitance on RAMP and VTH with their shares to VDD, and the currents' supply step response."""
-    (Path(folder)).mkdir(parents=True, exist_ok=True)
+    Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "top.spice").write_text(open_top(keep_timing_cap=True))
     params = {"supply": supply, "tap": tap_open, "apart": 0.1, "step": STEP}
     run_deck(deck("charge.sp", header, netlist, params, '.include "top.spice"'), folder)
@@ -206,7 +205,6 @@ def charge(header, netlist, supply, tap_open, rth, folder):
 
 WINDOW = 45e-9
 BEFORE = (40e-9, 5e-9)
-AFTER = 20e-9
 
 
 def decision(header, netlist, supply, slope, top, bottom, folder):

@@ -35,7 +35,7 @@ def oscillator_deck(header, netlist, code, supply, stop="5.1u", top=ROOT / "spic
         f".param code={code}",
         f"Vsupply vsrc 0 {supply}",
         f"Ven en_src 0 pwl(0 0 100n 0 105n {supply})",
-        f".tran 1n {stop}",
+        f".tran 1n {stop} 0 0.2n",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

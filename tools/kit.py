@@ -54,7 +54,8 @@ def header(process="tt", temp=27, rescap="nom", vdd=1.8, mismatch=False):
         f"rescap/{RESCAP_FILE[rescap]}__lin.spice",
     ]
     lines += [f".include {combined / name}" for name in files]
-    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    # the integration method and seed of signoff's own header, as signoff/timebase.toml sets them
+    lines += [f".temp {temp}", f".param vdd={vdd}", ".option seed=1 method=gear"]
     return "\n".join(lines) + "\n"
 
 

@@ -13,11 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT))
 from kit import CORNERS, header  # noqa: E402
+from railstep_scan import DECK as STEP_DECK, scan, table  # noqa: E402
 from run_deck import cell_includes  # noqa: E402
 from timebase import model  # noqa: E402
 from timebase.bench import ripple_deviation  # noqa: E402
 from timebase.run import SimulationError, frequency, run_deck  # noqa: E402
-from timebase.waveform import MeasurementError  # noqa: E402
+from timebase.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "ripple.sp"
 OUT = ROOT / "build" / "ripple_sweep"
@@ -78,16 +79,32 @@ def corner_sweep(name, jobs):
 
     with ThreadPoolExecutor(jobs) as pool:
         swept = dict(zip(freqs, pool.map(one, freqs)))
+    def stepped(name, values):
+        text = STEP_DECK.read_text()
+        text = text.replace(".include spice/timebase.spice", f'.include "{netlist}"')
+        text = text.replace(".include benches/harness.inc", f'.include "{ROOT / "benches" / "harness.inc"}"')
+        text = text.replace(" v(xdut.cmp)", "")
+        for key, value in values.items():
+            text, count = re.subn(rf"(?m)^(\.param\s.*\b{key}=)\S+", rf"\g<1>{value}", text)
+            if count != 1:
+                raise SimulationError(f"{STEP_DECK}: no single .param {key}=")
+        lines = text.splitlines()
+        run_deck("\n".join([lines[0], plain] + lines[1:]) + "\n", folder / f"step_{name}", osdi=osdi)
+        return read_wrdata(folder / f"step_{name}" / "scan.txt")
+
+    steps = scan(stepped, corner["vdd"], "v(clk)", jobs)
+
     try:
         transistors = deviation(cells.resolve(), models, COMPARED_MHZ, folder / "transistors")
     except SimulationError as error:
         print(f"{name} transistors: {error}", file=sys.stderr)
         transistors = None
-    return {"clock_mhz": clock_mhz, "swept": swept, "transistors": transistors}
+    return {"clock_mhz": clock_mhz, "swept": swept, "transistors": transistors, "steps": steps}
 
 
 def plot(results, path, stamp):
     import matplotlib
+    import matplotlib.ticker
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
@@ -102,6 +119,9 @@ def plot(results, path, stamp):
     axes.set_xlabel("ripple frequency (MHz)")
     axes.set_ylabel("peak period deviation (%)")
     axes.set_title(f"50 mV square ripple, model (dots), transistors at 2.9 MHz (x), {stamp}", fontsize=8)
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -134,6 +154,8 @@ def main():
                   f"{name}: at {COMPARED_MHZ} MHz the model gives {result['swept'].get(COMPARED_MHZ, math.nan):.3f}% "
                   f"and the transistors {result['transistors'] if result['transistors'] is not None else math.nan:.3f}%",
                   ""]
+    for name, result in results.items():
+        lines += [table(result["steps"], f"One 50 mV, 1 ns rail step on the model at {name}", reference="CLK"), ""]
     lines += ["| Ripple (MHz) | " + " | ".join(f"{name} (%)" for name in results) + " |",
               "|---|" + "---|" * len(results)]
     every = sorted(set(f for result in results.values() for f in result["swept"]))
