@@ -563,6 +563,37 @@ Drift split does not close at 105 C
    It is consistent with the model fit's finding that the decisions take longer when the switches
    toggle at the clock rate than on a lone ramp.
 
+Enable
+------
+
+Clock pulse while the comparator wakes
+   Some 15 ns after PD falls, with RAMP near 0 V and VTH still settling, CMP gives a pulse of 1.1 to 2.5
+   ns, and the two-input clock gate passed it because PDB was already high. ``benches/enable.sp`` (gear,
+   drawn blocks extracted) showed a full-swing CLK pulse 16 to 24 ns after EN at every corner, which a
+   clock user would count as an edge. A res_high_po and MIM RC (4 x 84 kohm, 0.51 pF) behind an inverter
+   pair now makes ``ready``, the third input of the clock gate. It rises 98 ns after PDB at tt, 84 ns at
+   ff_hot, 127 ns at ss_cold and 72 ns at ff, -40 C, 1.98 V, while the first real CMP rise comes 0.42 us
+   or more after EN. An NMOS on PD empties the RC node within 10 ns, and PDB stays on the gate, so a
+   falling EN still cuts CLK in 2.0 to 3.4 ns (``benches/blocks/enable_gate.sp``). The enable time moved
+   by at most 1.2 ns and the power-down current at tt from 5.84 to 6.10 nA.
+
+Hold-off inverter trips low
+   The first cut (4 x 73 kohm) gave 87 ns at tt and 74 ns at ff_hot, short of the 100 ns aimed for,
+   because the long-channel first inverter trips at 0.41 VDD rather than 0.5. Doubling its PMOS moved the
+   trip only from 0.74 to 0.76 V at tt, so the resistor segments were lengthened to 84 um instead.
+
+Three-high clock-gate stack
+   A third 2 um series NMOS would have slowed the gate node's fall by half. CMP stays on top at 2 um with
+   4 um PDB and ``ready`` devices below, which keeps the CMP-to-CLK delay at 0.271 and 0.311 ns at tt.
+   While ``ready`` is low, a CMP pulse shares the gate node's charge with the stack's inner nodes (a 56
+   mV dip at tt), and a 0.42 um PMOS on ``ready`` restores the node.
+
+Buffer-delay bench paired the wrong edges
+   ``benches/blocks/buffer_delay.sp`` timed the fifth CMP rise against the second CLK rise. With the
+   hold-off the number of CLK edges swallowed after enable differs by corner, and at ss_cold the delays
+   read one CMP period. Both edges are now timed from 1.5 us (0.268 and 0.309 ns at tt, 0.400 and 0.418
+   ns at ss_cold).
+
 Model
 -----
 

@@ -18,12 +18,36 @@ XMD1p PDB schmitt VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=
 XMD2n PD PDB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD2p PD PDB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* clock gate, NAND of CMP and PDB
-* 2 um series fingers so the gate node edge stays near 0.3 ns into the buffer's 25 fF
+* clock hold-off after enable
+* The comparator can give CMP a 2 ns pulse some 15 ns after its release, with RAMP near 0 V and
+* VTH still settling, so the clock gate opens only when ready rises, about 100 ns after PDB.
+* ready only falls 5 to 10 ns after PD, so PDB stays on the gate and still cuts CLK at once when
+* EN falls.
+* 4 x 84 kohm and 0.51 pF, RC = 172 ns, and the first inverter trips at about 0.41 VDD, so ready
+* rises 98 ns after PDB at tt, 84 ns at ff_hot and 127 ns at ss_cold
+XRH1 PDB h1 VSS sky130_fd_pr__res_high_po w=0.35 l=84
+XRH2 h1 h2 VSS sky130_fd_pr__res_high_po w=0.35 l=84
+XRH3 h2 h3 VSS sky130_fd_pr__res_high_po w=0.35 l=84
+XRH4 h3 hold VSS sky130_fd_pr__res_high_po w=0.35 l=84
+XCH hold VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* reset, takes hold under 0.1 V within 10 ns of PD, so a short low on EN restarts the full hold-off
+XMHr hold PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* long channels keep the crowbar current of the slow input ramp under 5 uA
+XMH1n holdb hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMH1p holdb hold VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMH2n ready holdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMH2p ready holdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* clock gate, NAND of CMP, PDB and ready
+* CMP on top at 2 um and 4 um under it make the stack as strong as two 2 um devices, so the gate node
+* edge stays near 0.3 ns into the buffer's 25 fF and CMP sees no extra load
 XMG1 gate CMP gn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG2 gn PDB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG2 gn PDB gr VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG5 gr ready VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG3 gate CMP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG4 gate PDB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keeps the gate node static while ready is low, it never has to be fast
+XMG6 gate ready VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output buffer into 0.2 pF
 * 4/8 um for edges under 1 ns at ss -40 C
@@ -34,5 +58,6 @@ XMBp CLK gate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.5
 Cw_pd PD VSS 20f
 Cw_pdb PDB VSS 20f
 Cw_clk CLK VSS 10f
+Cw_ready ready VSS 5f
 
 .ends enable

@@ -10,10 +10,11 @@ Cclk CLK 0 0.2p
 .tran 0.05n 2.4u
 .meas tran schmitt_up_v find v(EN) when v(PDB)={vdd/2} rise=1
 .meas tran schmitt_down_v find v(EN) when v(PDB)={vdd/2} fall=1
-.meas tran rise_time trig v(CLK) val={0.1*vdd} rise=2 targ v(CLK) val={0.9*vdd} rise=2
-.meas tran fall_time trig v(CLK) val={0.9*vdd} fall=2 targ v(CLK) val={0.1*vdd} fall=2
-.meas tran delay_up_time trig v(CMP) val={vdd/2} rise=5 targ v(CLK) val={vdd/2} rise=2
-.meas tran delay_down_time trig v(CMP) val={vdd/2} fall=5 targ v(CLK) val={vdd/2} fall=2
+* edges timed from 1.5 us, once the clock hold-off after enable has ended at every corner
+.meas tran rise_time trig v(CLK) val={0.1*vdd} td=1.5u rise=1 targ v(CLK) val={0.9*vdd} td=1.5u rise=1
+.meas tran fall_time trig v(CLK) val={0.9*vdd} td=1.5u fall=1 targ v(CLK) val={0.1*vdd} td=1.5u fall=1
+.meas tran delay_up_time trig v(CMP) val={vdd/2} td=1.5u rise=1 targ v(CLK) val={vdd/2} td=1.5u rise=1
+.meas tran delay_down_time trig v(CMP) val={vdd/2} td=1.5u fall=1 targ v(CLK) val={vdd/2} td=1.5u fall=1
 .meas tran rise_ns param='rise_time*1e9'
 .meas tran fall_ns param='fall_time*1e9'
 .meas tran delay_up_ns param='delay_up_time*1e9'
