@@ -627,3 +627,26 @@ Supply ramp mixed capacitance with the mirrors' answer
    from that answer. The shares are now the charge that a 1 ns supply step puts into each held node
    within 3 ns, which takes in the cascode's fast kick as the oscillator sees it, and the slower answer
    of I_C and I_D is fitted separately as a band-pass with its own time constants.
+
+Model's rail-step window sits nearer the decision
+   One 50 mV, 1 ns rail step placed before each decision, on the transistors (``make railstep-scan``,
+   gear, drawn blocks extracted, edges of CMP) and on the model (``make ripple-sweep``, edges of CLK,
+   which follows CMP by about 0.3 ns). The peaks are alike in size, but the model stays sensitive until
+   about 4 ns before its clock edge where the transistors stop about 6 ns before CMP. The model's latch
+   commits at the fitted overdrive (5.8 mV for the falling decision at tt, 2.3 ns after the crossing)
+   and its lag follows, while the transistors' comparator commits sooner and then takes longer to
+   switch. Two slopes cannot tell these apart, and the ripple comparison at 2.9 MHz differs by up to
+   2.1 points at a corner (model 2.74, 2.77, 3.38%, transistors 3.00, 4.08, 1.24% at tt, ss_cold,
+   ff_hot). This is open. A lag that depends on the input's slope at the flip, fitted from a rail-step
+   bench, would separate them.
+
+    ::
+
+      Falling decision, period change (%)    tt transistors   tt model   ss_cold transistors   ss_cold model
+      step 20 ns before                       +0.28            +0.38      +0.77                 +0.80
+      step 16 ns before                       +0.67            +0.70      +1.83                 +1.13
+      step 12 ns before                       +2.15            +1.25      +3.49                 +1.84
+      step 8 ns before                        +2.26            +1.96      +1.62                 +2.48
+      step 6 ns before                        +0.83            +2.41      +0.06                 +2.96
+      step 4 ns before                        -0.25            +2.95      -0.52                 -0.44
+      step 2 ns before                        -0.40            -0.35      -0.60                 -0.53

@@ -93,8 +93,8 @@ module timebase_model(VDD, VSS, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, CL
         rbottom = rth / (1 - tap);
 
         // comparator state: a latch with positive feedback, then the lag to the switches
-        // The latch flips when the input passes centre +- fold*span, i.e. at +vrise and -vfall.
-        // latch level with no input, where q = tanh(feedback q)
+        // The latch flips where the input passes centre + fold span and centre - fold span, which are
+        // +vrise and -vfall. settled is its level with no input, the root of q = tanh(feedback q).
         settled = 1.0;
         for (iteration = 0; iteration < 12; iteration = iteration + 1)
             settled = tanh(feedback * settled);
