@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .run import ROOT, SimulationError, corner_header, environment, frequency, run_deck
+from .run import ROOT, SimulationError, corner_inputs, frequency, run_deck, set_params
 
 BENCHES = ROOT / "benches" / "model"
 SOURCE = ROOT / "model" / "timebase.va"
@@ -37,11 +37,7 @@ def open_top(keep_timing_cap=True):
 def deck(name, header, netlist, params, top):
     """A bench of benches/model with its .param values replaced, on the corner's models and blocks."""
     lines = (BENCHES / name).read_text().splitlines()
-    body = "\n".join(lines[1:])
-    for key, value in params.items():
-        body, count = re.subn(rf"(?m)^(\.param\s.*\b{key}=)\S+", rf"\g<1>{value:.9g}", body)
-        if count != 1:
-            raise SimulationError(f"{name}: no single .param {key}=")
+    body = set_params("\n".join(lines[1:]), params, name)
     return "\n".join([lines[0], header, f'.include "{netlist}"', top, body]) + "\n"
 
 
@@ -375,15 +371,12 @@ def fit(header, netlist, supply, folder):
 
 def main():
     try:
-        env = environment()
-        header = corner_header(env["SIGNOFF_HEADER"])
-        supply = float(env["SIGNOFF_VDD"])
-        folder = Path(env["SIGNOFF_DIR"])
-        params, notes = fit(header, env["SIGNOFF_NETLIST"], supply, folder)
+        header, cells, supply, folder = corner_inputs()
+        params, notes = fit(header, cells, supply, folder)
         osdi = compile_model(folder)
         netlist = model_netlist(params, folder / "model.spice")
         modelled = frequency(header, netlist, MID_CODE, supply, folder / "oscillator_model", osdi=osdi)
-        simulated = frequency(header, env["SIGNOFF_NETLIST"], MID_CODE, supply, folder / "oscillator")
+        simulated = frequency(header, cells, MID_CODE, supply, folder / "oscillator")
     except SimulationError as error:
         print(f"model run failed: {error}", file=sys.stderr)
         return 1

@@ -24,6 +24,16 @@ def corner_header(path, temp=None):
     return text
 
 
+def set_params(text, params, name):
+    """Deck text with each named .param value replaced; every name must stand once."""
+    for key, value in params.items():
+        shown = value if isinstance(value, str) else f"{value:.9g}"
+        text, count = re.subn(rf"(?m)^(\.param\s.*\b{key}=)\S+", rf"\g<1>{shown}", text)
+        if count != 1:
+            raise SimulationError(f"{name}: no single .param {key}=")
+    return text
+
+
 def oscillator_deck(header, netlist, code, supply, stop="5.1u", top=ROOT / "spice" / "timebase.spice"):
     """The harness around the top level; top=None when the netlist holds the timebase itself."""
     return "\n".join([
@@ -72,6 +82,13 @@ def frequency(header, netlist, code, supply, folder, osdi=None):
     except MeasurementError as error:
         raise SimulationError(f"code {code}: {error}") from None
     return freq
+
+
+def corner_inputs():
+    """signoff's model header, netlist, supply and run folder for a command bench."""
+    env = environment()
+    return (corner_header(env["SIGNOFF_HEADER"]), env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]),
+            Path(env["SIGNOFF_DIR"]))
 
 
 def environment():

@@ -1,6 +1,5 @@
 """Trim search: the code whose frequency is nearest the target."""
 
-from pathlib import Path
 
 CODES = range(0, 64)
 
@@ -38,15 +37,12 @@ def search(measure, target, first=32, second=48):
 
 def main():
     import sys
-    from .run import SimulationError, corner_header, environment, frequency
+    from .run import SimulationError, corner_inputs, frequency
 
     try:
-        env = environment()
-        header = corner_header(env["SIGNOFF_HEADER"])
-        supply = float(env["SIGNOFF_VDD"])
-        folder = Path(env["SIGNOFF_DIR"])
+        header, netlist, supply, folder = corner_inputs()
         code, freq, tried = search(
-            lambda c: frequency(header, env["SIGNOFF_NETLIST"], c, supply, folder / f"code_{c}"), 5.0e6)
+            lambda c: frequency(header, netlist, c, supply, folder / f"code_{c}"), 5.0e6)
     except (SimulationError, ValueError) as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,6 @@ import argparse
 import datetime
 import json
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,7 +17,7 @@ from railstep_scan import DECK as STEP_DECK, scan, table  # noqa: E402
 from run_deck import cell_includes  # noqa: E402
 from timebase import model  # noqa: E402
 from timebase.bench import ripple_deviation  # noqa: E402
-from timebase.run import SimulationError, frequency, run_deck  # noqa: E402
+from timebase.run import SimulationError, frequency, run_deck, set_params  # noqa: E402
 from timebase.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "ripple.sp"
@@ -32,17 +31,18 @@ SPREAD = [0.1 * 500 ** (n / 47) for n in range(48)]
 NEAR_CLOCK = [0.5, 0.98, 1.0, 1.02, 1.5, 1.98, 2.0, 2.02, 3.0, 4.0, 5.0, 7.0]
 
 
-def ripple_deck(netlist, params, ripple_mhz, model_top):
-    """benches/ripple.sp on the given netlist; model_top drops the transistor top level."""
-    lines = DECK.read_text().splitlines()
-    body = "\n".join(lines[1:])
+def bench_deck(deck, head, netlist, values, model_top):
+    """A signoff bench on the given header and netlist with its .param values replaced; model_top drops
+    the transistor top level."""
+    lines = deck.read_text().splitlines()
     top = "" if model_top else f'.include "{ROOT / "spice" / "timebase.spice"}"'
-    body = body.replace(".include spice/timebase.spice", top)
+    body = "\n".join(lines[1:]).replace(".include spice/timebase.spice", top)
     body = body.replace(".include benches/harness.inc", f'.include "{ROOT / "benches" / "harness.inc"}"')
-    body, count = re.subn(r"(?m)^(\.param\s+ripple_mhz=)\S+", rf"\g<1>{ripple_mhz:.6g}", body)
-    if count != 1:
-        raise SimulationError(f"{DECK}: no single .param ripple_mhz=")
-    return "\n".join([lines[0], params, f'.include "{netlist}"', body]) + "\n"
+    return "\n".join([lines[0], head, f'.include "{netlist}"', set_params(body, values, deck)]) + "\n"
+
+
+def ripple_deck(netlist, head, ripple_mhz, model_top):
+    return bench_deck(DECK, head, netlist, {"ripple_mhz": ripple_mhz}, model_top)
 
 
 def deviation(netlist, params, ripple_mhz, folder, osdi=None):
@@ -80,17 +80,11 @@ def corner_sweep(name, jobs):
 
     with ThreadPoolExecutor(jobs) as pool:
         swept = dict(zip(freqs, pool.map(one, freqs)))
+
     def stepped(name, values):
-        text = STEP_DECK.read_text()
-        text = text.replace(".include spice/timebase.spice", f'.include "{netlist}"')
-        text = text.replace(".include benches/harness.inc", f'.include "{ROOT / "benches" / "harness.inc"}"')
-        text = text.replace(" v(xdut.cmp)", "")
-        for key, value in values.items():
-            text, count = re.subn(rf"(?m)^(\.param\s.*\b{key}=)\S+", rf"\g<1>{value}", text)
-            if count != 1:
-                raise SimulationError(f"{STEP_DECK}: no single .param {key}=")
-        lines = text.splitlines()
-        run_deck("\n".join([lines[0], plain] + lines[1:]) + "\n", folder / f"step_{name}", osdi=osdi)
+        # the model has no CMP node, so the decisions are CLK's edges
+        text = bench_deck(STEP_DECK, plain, netlist, values, model_top=True).replace(" v(xdut.cmp)", "")
+        run_deck(text, folder / f"step_{name}", osdi=osdi)
         return read_wrdata(folder / f"step_{name}" / "scan.txt")
 
     steps = scan(stepped, corner["vdd"], "v(clk)", jobs)

@@ -13,9 +13,9 @@ sys.path.insert(0, str(ROOT))
 from kit import CORNERS, header  # noqa: E402
 from run_deck import cell_includes  # noqa: E402
 from timebase.run import SimulationError, frequency  # noqa: E402
+from timebase.trim import CODES  # noqa: E402
 
 OUT = ROOT / "build" / "trim_sweep"
-CODES = range(64)
 
 
 def sweep(corner, folder, extracted=False, jobs=4):
