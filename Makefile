@@ -60,8 +60,7 @@ curves: extract
 	$(PYTHON) tools/datasheet_curves.py
 
 railstep-scan: extract
-	$(PYTHON) tools/railstep_scan.py --corner tt --extracted
-	$(PYTHON) tools/railstep_scan.py --corner ss_cold --extracted
+	$(PYTHON) tools/railstep_scan.py --corner all --extracted
 
 loop-delay: extract
 	$(PYTHON) tools/loop_delay_table.py --extracted

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices as dev  # noqa: E402
 
 CELL = "switches"
-PORTS = "VDD VSS PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH".split()
+PORTS = "VDD VSS PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH PRE".split()
 
 # MOSFETs: model, drain, gate, source, W and L in um, fingers
 DEVICES = {
@@ -57,6 +57,28 @@ DEVICES = {
     "XMHD": ("nfet_01v8", "sd", "CMPB", "xh", 1, 0.15, 1),
     "XMHDC": ("nfet_01v8", "VDD", "gc", "sd", 8, 0.5, 4),
 
+    # mirror line decoupling
+    **{f"XCP{k}": ("pfet_01v8", "VDD", "gp", "VDD", 10, 10, 1) for k in range(1, 13)},
+    **{f"XCC{k}": ("nfet_01v8", "VSS", "gc", "VSS", 10, 10, 1) for k in range(1, 5)},
+    **{f"XCU{k}": ("nfet_01v8", "VSS", "gu", "VSS", 10, 10, 1) for k in range(1, 4)},
+
+    # line precharge
+    # XQFU1 to XQFU16 are drawn as one device of sixteen fingers, each XMFU's width and model bin. The
+    # other replicas fold into fingers in the model bin of their whole width.
+    "XQIN": ("nfet_01v8", "preb", "PRE", "VSS", 0.42, 0.15, 1),
+    "XQIP": ("pfet_01v8", "preb", "PRE", "VDD", 0.84, 0.15, 1),
+    "XQPD": ("pfet_01v8", "gpr", "gpr", "VDD", 52.7, 2, 5),
+    "XQFS": ("nfet_01v8", "gpr", "PRE", "qf", 8, 0.15, 1),
+    "XQFU": ("nfet_01v8", "qf", "VBN", "VSS", 128, 2, 16),
+    "XQPC": ("pfet_01v8", "gcr", "gpr", "VDD", 52.7, 2, 5),
+    "XQND": ("nfet_01v8", "gur", "gur", "VSS", 48, 2, 6),
+    "XQTPN": ("nfet_01v8", "gp", "PRE", "gpr", 4, 0.15, 1),
+    "XQTPP": ("pfet_01v8", "gp", "preb", "gpr", 4, 0.15, 1),
+    "XQTUN": ("nfet_01v8", "gu", "PRE", "gur", 4, 0.15, 1),
+    "XQTUP": ("pfet_01v8", "gu", "preb", "gur", 4, 0.15, 1),
+    "XQTCN": ("nfet_01v8", "gc", "PRE", "gcr", 4, 0.15, 1),
+    "XQTCP": ("pfet_01v8", "gc", "preb", "gcr", 4, 0.15, 1),
+
     # power-down
     "XMRS": ("nfet_01v8", "RAMP", "PD", "VSS", 0.5, 1, 1),
     "XMPG": ("pfet_01v8", "gp", "PDB", "VDD", 0.42, 0.5, 1),
@@ -67,23 +89,38 @@ DEVICES = {
 # res_high_po: first and second terminal, w and l in um, segments (even)
 RESISTORS = {
     "XRNC": ("gu", "gc", 0.69, 87, 4),
+    "XQR": ("gur", "gcr", 1.41, 9.1, 2),
 }
 
 # Rows from the bottom up: device kind, side of the gate contacts, and strips of shared diffusion.
 # A dummy ("dummy", L) takes the strip's finger width and ties gate, source and drain to the row's rail.
 # The mirrors are two-row common centroids: N R D H over H D R, P D C R over R C D.
+# Each mirror row starts with the gate capacitors of its line, away from the tracks that run out to the spines.
+# The precharge rows go on top, the P one with the last four gp capacitors, so that the steering rows stay
+# side by side and CMP, CMPB and RAMP keep short spines.
 ROWS = [
-    ("nfet_01v8", "below", [[("dummy", 2), "XMNRA"], ["XMNDA"], ["XMNHA", ("dummy", 2)], ["XMFU"]]),
-    ("nfet_01v8", "above", [[("dummy", 2), "XMNHB"], ["XMNDB"], ["XMNRB", ("dummy", 2)]]),
+    ("nfet_01v8", "below", [["XCU1", "XCU2", "XCU3"], [("dummy", 2), "XMNRA"], ["XMNDA"], ["XMNHA", ("dummy", 2)],
+                            ["XMFU"]]),
+    ("nfet_01v8", "above", [["XCC1", "XCC2", "XCC3", "XCC4"], [("dummy", 2), "XMNHB"], ["XMNDB"],
+                            ["XMNRB", ("dummy", 2)]]),
     ("nfet_01v8", "above", [["XMFC"], ["XMNRC"], ["XMNRS"], ["XMNDC"], ["XMDS"], ["XMDD"], ["XMDDC"],
                             ["XMHC"], ["XMHS"], ["XMHD"], ["XMHDC"], ["XMRS"], ["XMNG", "XMNU"], ["XRNC"]]),
-    ("pfet_01v8", "below", [[("dummy", 2), "XMPDA"], ["XMPCA"], ["XMPRA", ("dummy", 2)], ["XMPS"], ["XMPD"]]),
-    ("pfet_01v8", "above", [[("dummy", 2), "XMPRB"], ["XMPCB"], ["XMPDB", ("dummy", 2)], ["XMPRS"], ["XMPG"]]),
+    ("pfet_01v8", "below", [["XCP1", "XCP2", "XCP3", "XCP4"], [("dummy", 2), "XMPDA"], ["XMPCA"],
+                            ["XMPRA", ("dummy", 2)], ["XMPS"], ["XMPD"]]),
+    ("pfet_01v8", "above", [["XCP5", "XCP6", "XCP7", "XCP8"], [("dummy", 2), "XMPRB"], ["XMPCB"],
+                            ["XMPDB", ("dummy", 2)], ["XMPRS"], ["XMPG"]]),
+    ("pfet_01v8", "below", [["XCP9", "XCP10", "XCP11", "XCP12"], ["XQPD", "XQPC"], ["XQIP"], ["XQTPP"], ["XQTUP"],
+                            ["XQTCP"]]),
+    ("nfet_01v8", "above", [["XQFS", "XQFU"], ["XQND"], ["XQIN"], ["XQTPN"], ["XQTUN"], ["XQTCN"], ["XQR"]]),
 ]
 
-# Nets with an empty pitch on each side of their tracks and spines, and pairs sent to opposite ends
+# Nets with an empty pitch on each side of their tracks and spines, and pairs sent to opposite ends of a channel
 WIDE = {"CMP", "CMPB"}
 KEEP_APART = [{"RAMP", "xd"}, {"CMP", "CMPB"}, {"CMPB", "gc"}]
+
+# Spines from the rows outward. gp runs beside VDD and gu beside the ring's VSS, so each line's longest
+# neighbour is its own rail. CMP and CMPB stand among spines of other rows, so no long spine runs beside them.
+SPINE_ORDER = "VDD gp gpr PRE preb RAMP yc yr CMP CMPB xf xr xd xh VBN gcr gur gc gu".split()
 
 RAIL = {"nfet_01v8": "VSS", "pfet_01v8": "VDD", "pfet_01v8_lvt": "VDD"}
 MERGED = ("nsdm", "psdm", "nwell", "lvtn", "npc")
@@ -232,13 +269,18 @@ def finish(layout, channels, spine_x, spans, vss_x, ring, path, cell, ports):
 
 
 def build(path, cell=CELL, ports=PORTS, devices=DEVICES, resistors=RESISTORS, rows=ROWS, apart=KEEP_APART,
-          wide=WIDE):
+          wide=WIDE, spine_order=SPINE_ORDER):
     """Draws the rows with their channels, spines, ties and ring; returns the width and height in um."""
     layout = dev.Shapes()
     channels, ties, outside = [], [], []
     table = rows
     rows = [place_row(*row, devices, resistors) for row in table]
-    right = max(row.bbox(["diff", "poly", "li1", "met1"])[2] for row in rows)
+
+    # rows flush right against the spines, so the short rows' tracks stay short
+    ends = [row.bbox(["diff", "poly", "li1", "met1"])[2] for row in rows]
+    right = max(ends)
+    rows = [row.moved(dx=right - end) for row, end in zip(rows, ends)]
+
     used = {t.net for row in rows for t in row.terminals}
     spare = [net for net in ports if net not in used]
 
@@ -278,12 +320,11 @@ def build(path, cell=CELL, ports=PORTS, devices=DEVICES, resistors=RESISTORS, ro
     for index, (tracks, _) in enumerate(channels):
         for net in tracks:
             seen.setdefault(net, []).append(index)
-    spine_nets = (["VDD"] if any(kind == "n" for kind, _, _ in ties) else []) + [net for net, where in seen.items()
-                                              if len(where) > 1 and net not in ("VSS", "VDD")]
-    if "VDD" not in spine_nets and len(seen.get("VDD", [])) > 1:
+    spine_nets = [net for net, where in seen.items() if len(where) > 1 and net not in ("VSS", "VDD")]
+    spine_nets.sort(key=lambda net: spine_order.index(net) if net in spine_order else len(spine_order))
+    if any(kind == "n" for kind, _, _ in ties) or len(seen.get("VDD", [])) > 1:
         spine_nets.insert(0, "VDD")
-    order = {"VDD": 0} | {net: at + 1 for net, at in slots(spine_nets[1:], apart, wide).items()} \
-        if spine_nets[:1] == ["VDD"] else slots(spine_nets, apart, wide)
+    order = slots(spine_nets, (), wide)
     spine_x = {net: right + SPINE_GAP + dev.WIRE // 2 + at * dev.TRACK_PITCH for net, at in order.items()}
     last = max(spine_x.values(), default=right + SPINE_GAP)
 

@@ -67,8 +67,8 @@ XMI5p TRIMB5 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.2
 * only through the 16 fF that the string, the I_H cascode drain and the wiring put on VTH,
 * about a ninth of the total. XCVD is short of 0.6 of the total by that amount. The
 * comparator's input is not counted here.
-XCVU VTH VDD sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41
-XCVD VTH VSS sky130_fd_pr__cap_mim_m3_1 w=4.96 l=4.96
+XCVU VTH VDD sky130_fd_pr__cap_mim_m3_1 w=4.96 l=4.96
+XCVD VTH VSS sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41
 
 * estimated wire load
 Cw_vth VTH VSS 3f

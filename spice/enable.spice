@@ -1,5 +1,5 @@
 * enable input, power-down drivers and clock buffer
-.subckt enable VDD VSS EN CMP PD PDB CLK
+.subckt enable VDD VSS EN CMP PD PDB CLK PRE
 
 * Schmitt trigger, output high while EN is low
 * thresholds 0.90 and 0.61 V at tt, 0.89 and 0.40 V at ss -40 C 1.62 V
@@ -20,23 +20,30 @@ XMD2p PD PDB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 
 
 * clock hold-off after enable
 * The comparator can give CMP a 2 ns pulse some 15 ns after its release, with RAMP near 0 V and
-* VTH still settling, so the clock gate opens only when ready rises, about 100 ns after PDB.
+* VTH still settling, so the clock gate opens only when ready rises. The same interval is the
+* switches' line precharge (PRE), which needs the bias up first, so it lasts about 350 ns.
 * ready only falls 5 to 10 ns after PD, so PDB stays on the gate and still cuts CLK at once when
 * EN falls.
-* 4 x 84 kohm and 0.51 pF, RC = 172 ns, and the first inverter trips at about 0.41 VDD, so ready
-* rises 98 ns after PDB at tt, 84 ns at ff_hot and 127 ns at ss_cold
+* 4 x 84 kohm and 1.8 pF, RC = 605 ns, and the first inverter trips at about 0.41 VDD, so CLK is
+* held 325 ns after EN at tt, 282 ns at ff_hot and 400 ns at ss_cold
 XRH1 PDB h1 VSS sky130_fd_pr__res_high_po w=0.35 l=84
 XRH2 h1 h2 VSS sky130_fd_pr__res_high_po w=0.35 l=84
 XRH3 h2 h3 VSS sky130_fd_pr__res_high_po w=0.35 l=84
 XRH4 h3 hold VSS sky130_fd_pr__res_high_po w=0.35 l=84
-XCH hold VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCH hold VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * reset, takes hold under 0.1 V within 10 ns of PD, so a short low on EN restarts the full hold-off
-XMHr hold PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHr hold PD VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * long channels keep the crowbar current of the slow input ramp under 5 uA
 XMH1n holdb hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMH1p holdb hold VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMH2n ready holdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMH2p ready holdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* line precharge, NOR of PD and ready
+XMP1p pm PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP2p PRE ready pm VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP1n PRE PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP2n PRE ready VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clock gate, NAND of CMP, PDB and ready
 * CMP on top at 2 um and 4 um under it make the stack as strong as two 2 um devices, so the gate node
@@ -59,5 +66,6 @@ Cw_pd PD VSS 20f
 Cw_pdb PDB VSS 20f
 Cw_clk CLK VSS 10f
 Cw_ready ready VSS 5f
+Cw_pre PRE VSS 15f
 
 .ends enable

@@ -1,5 +1,5 @@
 * switches: steered ramp currents and switched hysteresis sink
-.subckt switches VDD VSS PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH
+.subckt switches VDD VSS PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH PRE
 
 * I_C and I_D come from local mirrors at lower gm/ID and larger area rather than from
 * VBP and VBN, whose reference units run near gm/ID 18 and carry 1 to 1.5% of current
@@ -66,6 +66,72 @@ XMHS sh CMP xh VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMHC VTH gc sh VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMHD sd CMPB xh VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHDC VDD gc sd VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* mirror line decoupling
+* A rail step must leave each line's gate drive alone within 0.25% of the current, so each line carries
+* some 300 to 600 times the capacitance that it keeps to the other rail, to CMP and to CMPB (about
+* 25 fF on gp, 15 fF on gc). Gate capacitors at L=10, 8.3 fF/um2 in inversion, four times the MIM density.
+* gp: 12 units, about 10 pF to VDD, VSG 0.9 to 1.3 V keeps them inverted
+XCP1 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP2 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP3 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP4 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP5 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP6 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP7 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP8 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP9 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP10 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP11 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP12 VDD gp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gc: four units, about 3 pF to VSS
+XCC1 VSS gc VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCC2 VSS gc VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCC3 VSS gc VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCC4 VSS gc VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gu: three units beside the 3.8 pF of mirror gates, weakly inverted at VGS 0.55 to 0.7 V
+XCU1 VSS gu VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCU2 VSS gu VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCU3 VSS gu VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* line precharge
+* The decoupled lines would slew for 3 to 4 us on the mirrors' own 3.2 uA. While PRE is high (the
+* clock hold-off after power-down ends) each line is tied to a replica at 16 times the current and
+* the same current density, then let go. The replicas run at L=2 instead of the mirrors' 8.5 and 10,
+* which leaves gp within about 10 mV and gu, gc within 15 mV of their settled levels.
+XQIN preb PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQIP preb PRE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* gp replica, 16 x (W/L of XMPDA and XMPDB), fed by 16 units of XMFU since the kit bins no
+* nfet_01v8 over W=100
+XQPD gpr gpr VDD VDD sky130_fd_pr__pfet_01v8 W=52.7 L=2 ad=15.28 as=15.28 pd=106 ps=106
+XQFS gpr PRE qf VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU1 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU2 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU3 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU4 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU5 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU6 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU7 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU8 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU9 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU10 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU11 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU12 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU13 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU14 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU15 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQFU16 qf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gu and gc replica, 16 x the reference leg, XRNC scaled to a sixteenth with its heads counted
+XQPC gcr gpr VDD VDD sky130_fd_pr__pfet_01v8 W=52.7 L=2 ad=15.28 as=15.28 pd=106 ps=106
+XQR gcr gur VSS sky130_fd_pr__res_high_po w=1.41 l=9.1
+XQND gur gur VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=2 ad=13.92 as=13.92 pd=96.6 ps=96.6
+* transmission gates, about 2 kohm at ss, -40 C with the lines near 0.8 V
+XQTPN gp PRE gpr VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQTPP gp preb gpr VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQTUN gu PRE gur VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQTUP gu preb gur VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQTCN gc PRE gcr VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQTCP gc preb gcr VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down
 * L=1 for low off leakage at 105 C

@@ -122,6 +122,11 @@ Bpdb pdb_drv 0 V = {{vdd}}*V(en)
 Rpd pd_drv PD 300
 Rpdb pdb_drv PDB 300
 
+* line precharge for the 350 ns after power-down ends, as the enable block drives it
+Vpren pren 0 pwl(0 0 200n 0 201n 1 550n 1 551n 0)
+Bpre pre_drv 0 V = V(VDD)*V(pren)
+Rpre pre_drv PRE 300
+
 * trim code {code}
 {trim_sources(code)}
 
@@ -134,7 +139,7 @@ Rcmpb cmpbdrv CMPB 300
 Xbias VDD 0 PD PDB VBN VBNC VBP VBPC bias
 Xdivider VDD 0 PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTH divider
 Xcomparator VDD 0 PD PDB VBP VBPC VBN RAMP VTH CMPX CMPBX comparator
-Xswitches VDD 0 PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH switches
+Xswitches VDD 0 PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH PRE switches
 
 * timing capacitor as in the top level
 XCup RAMP VDD sky130_fd_pr__cap_mim_m3_1 w=12.07 l=20

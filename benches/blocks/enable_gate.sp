@@ -19,7 +19,7 @@ Cpd PD 0 0.3p
 Cpdb PDB 0 0.3p
 Cclk CLK 0 0.2p
 
-XDUT VDD 0 EN CMP PD PDB CLK enable
+XDUT VDD 0 EN CMP PD PDB CLK PRE enable
 
 .tran 0.1n 4.5u
 .meas tran holdoff_time trig v(EN) val={vdd/2} rise=1 targ v(CLK) val={vdd/2} rise=1

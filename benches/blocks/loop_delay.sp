@@ -19,6 +19,8 @@ Vsupply VDD 0 {supply}
 * released from power-down, so the bias starts as it does in the part
 Vpd PD 0 pwl(0 {supply} 100n {supply} 105n 0)
 Vpdb PDB 0 pwl(0 0 100n 0 105n {supply})
+* line precharge for the 350 ns after power-down ends, as the enable block drives it
+Vpre PRE 0 pwl(0 0 100n 0 105n {supply} 455n {supply} 460n 0)
 
 * trim code
 Vt0 TRIM0 0 {bit0*supply}
@@ -33,7 +35,7 @@ Xdivider VDD 0 PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTH divider
 * the comparator's own supply current is read through Vcomp
 Vcomp VDD VDDCMP 0
 Xcomparator VDDCMP 0 PD PDB VBP VBPC VBN RAMP VTH CMP CMPB comparator
-Xswitches VDD 0 PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH switches
+Xswitches VDD 0 PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH PRE switches
 
 * RAMP forced through 100 ohm, its source current shows when the switches reverse
 Vramp ramp_src 0 pwl(0 {bottom} 1u {bottom} {1u+rise_time} {top} {1u+2*rise_time} {bottom})

@@ -15,6 +15,11 @@ Bpd pd_drv 0 V = V(VDD)*(1 - V(en))
 Bpdb pdb_drv 0 V = V(VDD)*V(en)
 Rpd pd_drv PD 300
 Rpdb pdb_drv PDB 300
+
+* line precharge for the 350 ns after power-down ends, as the enable block drives it
+Vpren pren 0 pwl(0 0 200n 0 201n 1 550n 1 551n 0)
+Bpre pre_drv 0 V = V(VDD)*V(pren)
+Rpre pre_drv PRE 300
 Xbias VDD 0 PD PDB VBN VBNC VBP VBPC bias
 
 * divider with its tap loaded by a DC current step
@@ -41,7 +46,7 @@ Bramp rampsrc 0 V = 0.4*V(VDD) + V(roff)
 Vmramp rampsrc RAMP 0
 Bvth vthsrc 0 V = 0.4*V(VDD) - 0.2
 Vmvth vthsrc VTH 0
-Xdut VDD 0 PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH switches
+Xdut VDD 0 PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH PRE switches
 
 .option method=gear
 .control

@@ -8,8 +8,8 @@ Bcmph cmph 0 V = V(VDD)
 Vcmpl cmpl 0 0
 
 * copy C in the charge state, copy D in the discharge state
-XC VDD 0 0 pdb vbn vbnc vbp vbpc cmpl cmph rampc vthc switches
-XD VDD 0 0 pdb vbn vbnc vbp vbpc cmph cmpl rampd vthd switches
+XC VDD 0 0 pdb vbn vbnc vbp vbpc cmpl cmph rampc vthc 0 switches
+XD VDD 0 0 pdb vbn vbnc vbp vbpc cmph cmpl rampd vthd 0 switches
 
 * RAMP mid-range, VTH at 0.4 VDD
 Vrc rampc 0 dc 0.5 ac 0

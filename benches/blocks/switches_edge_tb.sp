@@ -24,7 +24,7 @@ Vmr rampdrv ramp 0
 Btap tapdrv 0 V = 0.4*V(VDD) - 0.1
 Vmh tapdrv vth 0
 
-XS vddb 0 0 pdb vbn vbnc vbp vbpc cmp cmpb ramp vth switches
+XS vddb 0 0 pdb vbn vbnc vbp vbpc cmp cmpb ramp vth 0 switches
 
 * Gear integration, because trapezoidal rings in the branch current of a source on a capacitive node
 .option method=gear

@@ -23,7 +23,7 @@ Cdn ramp 0 0.96p
 Rth VDD tapm 63k
 Vmh tapm vth 0
 
-XS vddb vssb pd pdb vbn vbnc vbp vbpc cmp cmpb ramp vth switches
+XS vddb vssb pd pdb vbn vbnc vbp vbpc cmp cmpb ramp vth vssb switches
 
 .ic v(ramp)={0.4*vdd}
 .option method=gear

@@ -21,7 +21,7 @@ Cdn ramp 0 0.96p
 Btap tapdrv 0 V = 0.4*V(VDD)
 Rth tapdrv vth 63k
 
-XS vddb 0 0 pdb vbn vbnc vbp vbpc cmp cmpb ramp vth switches
+XS vddb 0 0 pdb vbn vbnc vbp vbpc cmp cmpb ramp vth 0 switches
 
 .ic v(ramp)={0.4*vdd-0.2}
 .option method=gear

@@ -10,8 +10,8 @@ Vsc VDD vddc 0
 Vsd VDD vddd 0
 Vcl cmpl 0 0
 Vch cmph 0 {vdd}
-XC vddc 0 0 pdb vbn vbnc vbp vbpc cmpl cmph rampc vthc switches
-XD vddd 0 0 pdb vbn vbnc vbp vbpc cmph cmpl rampd vthd switches
+XC vddc 0 0 pdb vbn vbnc vbp vbpc cmpl cmph rampc vthc 0 switches
+XD vddd 0 0 pdb vbn vbnc vbp vbpc cmph cmpl rampd vthd 0 switches
 
 * RAMP and VTH on one swept source
 Vramp drive 0 0.5
