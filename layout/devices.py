@@ -397,6 +397,18 @@ def tie(kind, x0, y0, x1, y1):
     return out
 
 
+def strap(x0, y0, x1, y1, pitch=2000):
+    """met2 over a met1 strip of the given box, joined to it by a row of vias along its length."""
+    out = Shapes()
+    out.add("met2", x0, y0, x1, y1)
+    along_x = (x1 - x0) >= (y1 - y0)
+    span = (x0, x1) if along_x else (y0, y1)
+    across = snap(((y0 + y1) // 2 if along_x else (x0 + x1) // 2) - VIA // 2)
+    for at in row_of(*span, VIA, max(pitch, VIA + R["via.2"]), R["via.5a"]):
+        out.add("via", *((at, across, at + VIA, across + VIA) if along_x else (across, at, across + VIA, at + VIA)))
+    return out
+
+
 def ring(kind, x0, y0, x1, y1, width=TIE + 120):
     """Four tie rectangles round the box, outer edge on the box."""
     out = Shapes()

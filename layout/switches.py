@@ -21,24 +21,24 @@ DEVICES = {
     "XMFC": ("nfet_01v8", "gp", "VBNC", "xf", 8, 0.5, 4),
 
     # PMOS mirror
-    "XMPDA": ("pfet_01v8", "gp", "gp", "VDD", 7, 8.5, 1),
-    "XMPDB": ("pfet_01v8", "gp", "gp", "VDD", 7, 8.5, 1),
-    "XMPCA": ("pfet_01v8", "yc", "gp", "VDD", 7, 8.5, 1),
-    "XMPCB": ("pfet_01v8", "yc", "gp", "VDD", 7, 8.5, 1),
-    "XMPRA": ("pfet_01v8", "yr", "gp", "VDD", 7, 8.5, 1),
-    "XMPRB": ("pfet_01v8", "yr", "gp", "VDD", 7, 8.5, 1),
+    "XMPDA": ("pfet_01v8", "gp", "gp", "VDD", 14, 17, 1),
+    "XMPDB": ("pfet_01v8", "gp", "gp", "VDD", 14, 17, 1),
+    "XMPCA": ("pfet_01v8", "yc", "gp", "VDD", 14, 17, 1),
+    "XMPCB": ("pfet_01v8", "yc", "gp", "VDD", 14, 17, 1),
+    "XMPRA": ("pfet_01v8", "yr", "gp", "VDD", 14, 17, 1),
+    "XMPRB": ("pfet_01v8", "yr", "gp", "VDD", 14, 17, 1),
 
     # NMOS reference
     "XMNRC": ("nfet_01v8", "gu", "gc", "sr", 8, 0.5, 4),
     "XMNRS": ("nfet_01v8", "sr", "VDD", "xr", 1, 0.15, 1),
 
     # NMOS mirror
-    "XMNRA": ("nfet_01v8", "xr", "gu", "VSS", 7.5, 10, 1),
-    "XMNRB": ("nfet_01v8", "xr", "gu", "VSS", 7.5, 10, 1),
-    "XMNDA": ("nfet_01v8", "xd", "gu", "VSS", 7.5, 10, 1),
-    "XMNDB": ("nfet_01v8", "xd", "gu", "VSS", 7.5, 10, 1),
-    "XMNHA": ("nfet_01v8", "xh", "gu", "VSS", 7.5, 10, 1),
-    "XMNHB": ("nfet_01v8", "xh", "gu", "VSS", 7.5, 10, 1),
+    "XMNRA": ("nfet_01v8", "xr", "gu", "VSS", 10.5, 14, 1),
+    "XMNRB": ("nfet_01v8", "xr", "gu", "VSS", 10.5, 14, 1),
+    "XMNDA": ("nfet_01v8", "xd", "gu", "VSS", 10.5, 14, 1),
+    "XMNDB": ("nfet_01v8", "xd", "gu", "VSS", 10.5, 14, 1),
+    "XMNHA": ("nfet_01v8", "xh", "gu", "VSS", 10.5, 14, 1),
+    "XMNHB": ("nfet_01v8", "xh", "gu", "VSS", 10.5, 14, 1),
 
     # charge steering
     "XMPS": ("pfet_01v8", "RAMP", "CMP", "yc", 2, 0.15, 1),
@@ -58,20 +58,19 @@ DEVICES = {
     "XMHDC": ("nfet_01v8", "VDD", "gc", "sd", 8, 0.5, 4),
 
     # mirror line decoupling
-    **{f"XCP{k}": ("pfet_01v8", "VDD", "gp", "VDD", 10, 10, 1) for k in range(1, 13)},
-    **{f"XCC{k}": ("nfet_01v8", "VSS", "gc", "VSS", 10, 10, 1) for k in range(1, 5)},
-    **{f"XCU{k}": ("nfet_01v8", "VSS", "gu", "VSS", 10, 10, 1) for k in range(1, 4)},
+    **{f"XCP{k}": ("pfet_01v8", "VDD", "gp", "VDD", 10, 10, 1) for k in range(1, 3)},
+    **{f"XCC{k}": ("nfet_01v8", "VSS", "gc", "VSS", 10, 10, 1) for k in range(1, 8)},
 
     # line precharge
-    # XQFU1 to XQFU16 are drawn as one device of sixteen fingers, each XMFU's width and model bin. The
-    # other replicas fold into fingers in the model bin of their whole width.
+    # XQFU stands for XQFU1 to XQFU16, drawn as one device of sixteen fingers, each of XMFU's width and model
+    # bin. The other replicas fold into fingers in the model bin of their whole width.
     "XQIN": ("nfet_01v8", "preb", "PRE", "VSS", 0.42, 0.15, 1),
     "XQIP": ("pfet_01v8", "preb", "PRE", "VDD", 0.84, 0.15, 1),
     "XQPD": ("pfet_01v8", "gpr", "gpr", "VDD", 52.7, 2, 5),
     "XQFS": ("nfet_01v8", "gpr", "PRE", "qf", 8, 0.15, 1),
     "XQFU": ("nfet_01v8", "qf", "VBN", "VSS", 128, 2, 16),
     "XQPC": ("pfet_01v8", "gcr", "gpr", "VDD", 52.7, 2, 5),
-    "XQND": ("nfet_01v8", "gur", "gur", "VSS", 48, 2, 6),
+    "XQND": ("nfet_01v8", "gur", "gur", "VSS", 66, 2, 6),
     "XQTPN": ("nfet_01v8", "gp", "PRE", "gpr", 4, 0.15, 1),
     "XQTPP": ("pfet_01v8", "gp", "preb", "gpr", 4, 0.15, 1),
     "XQTUN": ("nfet_01v8", "gu", "PRE", "gur", 4, 0.15, 1),
@@ -92,35 +91,41 @@ RESISTORS = {
     "XQR": ("gur", "gcr", 1.41, 9.1, 2),
 }
 
-# Rows from the bottom up: device kind, side of the gate contacts, and strips of shared diffusion.
-# A dummy ("dummy", L) takes the strip's finger width and ties gate, source and drain to the row's rail.
-# The mirrors are two-row common centroids: N R D H over H D R, P D C R over R C D.
-# Each mirror row starts with the gate capacitors of its line, away from the tracks that run out to the spines.
-# The precharge rows go on top, the P one with the last four gp capacitors, so that the steering rows stay
-# side by side and CMP, CMPB and RAMP keep short spines.
+# Rows from the bottom up: device kind, side of the gate contacts, strips of shared diffusion, and "sd" where
+# the strips line up on their source/drain edges, so that a short device beside tall ones still leaves its
+# source and drain by short stubs. A dummy ("dummy", L) takes the strip's finger width and ties gate, source
+# and drain to the row's rail.
+# The mirrors are two-row common centroids: N R D H over H D R, P D C R over R C D. Each mirror row starts with
+# the gate capacitors of its line, away from the tracks that run out to the spines.
+# The steering row has the cascodes first, then XMRS, whose VSS track lies between their tracks and the unit
+# drains', then the switches and the reference leg. The feed sits with its sixteen copies in the N precharge
+# row, which keeps VBN and gp out of the steering rows, and the seventh gc capacitor goes there too.
+# Every row ends beside the VDD spine, so no N row ends on gu.
 ROWS = [
-    ("nfet_01v8", "below", [["XCU1", "XCU2", "XCU3"], [("dummy", 2), "XMNRA"], ["XMNDA"], ["XMNHA", ("dummy", 2)],
-                            ["XMFU"]]),
-    ("nfet_01v8", "above", [["XCC1", "XCC2", "XCC3", "XCC4"], [("dummy", 2), "XMNHB"], ["XMNDB"],
-                            ["XMNRB", ("dummy", 2)]]),
-    ("nfet_01v8", "above", [["XMFC"], ["XMNRC"], ["XMNRS"], ["XMNDC"], ["XMDS"], ["XMDD"], ["XMDDC"],
-                            ["XMHC"], ["XMHS"], ["XMHD"], ["XMHDC"], ["XMRS"], ["XMNG", "XMNU"], ["XRNC"]]),
-    ("pfet_01v8", "below", [["XCP1", "XCP2", "XCP3", "XCP4"], [("dummy", 2), "XMPDA"], ["XMPCA"],
-                            ["XMPRA", ("dummy", 2)], ["XMPS"], ["XMPD"]]),
-    ("pfet_01v8", "above", [["XCP5", "XCP6", "XCP7", "XCP8"], [("dummy", 2), "XMPRB"], ["XMPCB"],
-                            ["XMPDB", ("dummy", 2)], ["XMPRS"], ["XMPG"]]),
-    ("pfet_01v8", "below", [["XCP9", "XCP10", "XCP11", "XCP12"], ["XQPD", "XQPC"], ["XQIP"], ["XQTPP"], ["XQTUP"],
-                            ["XQTCP"]]),
-    ("nfet_01v8", "above", [["XQFS", "XQFU"], ["XQND"], ["XQIN"], ["XQTPN"], ["XQTUN"], ["XQTCN"], ["XQR"]]),
+    ("nfet_01v8", "below", [["XCC1", "XCC2", "XCC3"], [("dummy", 2), "XMNRA"], ["XMNDA"], ["XMNHA", ("dummy", 2)]]),
+    ("nfet_01v8", "above", [["XCC4", "XCC5", "XCC6"], [("dummy", 2), "XMNHB"], ["XMNDB"], ["XMNRB", ("dummy", 2)]]),
+    ("nfet_01v8", "above", [["XMDDC"], ["XMHDC"], ["XMNDC"], ["XMHC"], ["XMRS"], ["XMDS", "XMDD"], ["XMHD", "XMHS"],
+                            ["XMNRS"], ["XMNRC"], ["XRNC"], ["XMNU", "XMNG"]], "sd"),
+    ("pfet_01v8", "below", [["XCP1"], [("dummy", 2), "XMPDA"], ["XMPCA"], ["XMPRA", ("dummy", 2)], ["XMPS"],
+                            ["XMPD"]], "sd"),
+    ("pfet_01v8", "above", [["XCP2"], [("dummy", 2), "XMPRB"], ["XMPCB"], ["XMPDB", ("dummy", 2)], ["XMPRS"],
+                            ["XMPG"]], "sd"),
+    ("pfet_01v8", "below", [["XQPD", "XQPC"], ["XQTCP"], ["XQTUP"], ["XQTPP"], ["XQIP"]], "sd"),
+    ("nfet_01v8", "above", [["XQFS", "XQFU"], ["XMFU"], ["XQND"], ["XQR"], ["XQTUN"], ["XQTCN"], ["XCC7"], ["XMFC"],
+                            ["XQTPN"], ["XQIN"]], "sd"),
 ]
 
 # Nets with an empty pitch on each side of their tracks and spines, and pairs sent to opposite ends of a channel
 WIDE = {"CMP", "CMPB"}
-KEEP_APART = [{"RAMP", "xd"}, {"CMP", "CMPB"}, {"CMPB", "gc"}]
+KEEP_APART = [{"CMP", "CMPB"}]
 
-# Spines from the rows outward. gp runs beside VDD and gu beside the ring's VSS, so each line's longest
-# neighbour is its own rail. CMP and CMPB stand among spines of other rows, so no long spine runs beside them.
-SPINE_ORDER = "VDD gp gpr PRE preb RAMP yc yr CMP CMPB xf xr xd xh VBN gcr gur gc gu".split()
+# Nets whose tracks lie next to their rows, the first nearest. The unit drains then have short stubs and
+# only VSS and the N lines beside them, and the stubs of CMP and CMPB cross gc's track rather than run along it.
+NEAR = ["xh", "xd", "xr", "gc"]
+
+# Spines from the rows outward: the P side's lines, over the n-well, then VSS from ring to ring, which screens
+# the unit drains and the N lines from them. The precharge replicas' lines stand between gc and the ring.
+SPINE_ORDER = "VDD gp gpr PRE preb yc yr RAMP CMP CMPB VSS xr xd xh gu gc gur gcr".split()
 
 RAIL = {"nfet_01v8": "VSS", "pfet_01v8": "VDD", "pfet_01v8_lvt": "VDD"}
 MERGED = ("nsdm", "psdm", "nwell", "lvtn", "npc")
@@ -172,31 +177,39 @@ def merge(shapes, layers):
             shapes.add(layer, *box)
 
 
-def place_row(model, side, strips, devices, resistors):
-    """Strips side by side, their gate-side edges on y = 0, gate contacts on the given side."""
-    mos, other, x = dev.Shapes(), dev.Shapes(), 0
+def place_row(model, side, strips, devices, resistors, flush="gate"):
+    """Strips side by side with gate contacts on the given side, their gate-side edges on y = 0, or with flush
+    "sd" their source/drain-side edges in line with the deepest strip's."""
+    drawn, x = [], 0
     for names in strips:
         if names[0] in resistors:
             first, second, w, l, segments = resistors[names[0]]
-            drawn = dev.resistor(w, l, segments, first, second)
-            box = drawn.bbox(["poly"])
+            shapes = dev.resistor(w, l, segments, first, second)
+            box = shapes.bbox(["poly"])
             x += RES_GAP - STRIP_GAP if x else 0
-            other.extend(drawn.moved(dx=x - box[0], dy=-box[3]))
+            drawn.append((x - box[0], shapes, box, False))
             x += box[2] - box[0] + RES_GAP
             continue
         width, gates, nets = chain(names, RAIL[model], devices)
-        drawn = dev.strip(model, width, gates, nets)
-        box = drawn.bbox(["diff"])
-        mos.extend(drawn.moved(dx=x, dy=-box[3]))
+        shapes = dev.strip(model, width, gates, nets)
+        box = shapes.bbox(["diff"])
+        drawn.append((x, shapes, box, True))
         x += box[2] + STRIP_GAP
-    merge(mos, MERGED)
+    depth = max(box[3] - box[1] for _, _, box, _ in drawn)
+    mos, other = dev.Shapes(), dev.Shapes()
+    for at, shapes, box, is_mos in drawn:
+        (mos if is_mos else other).extend(shapes.moved(dx=at, dy=-box[3] if flush == "gate" else -depth - box[1]))
+    # gate contacts at several heights keep an npc each, clear of the other strips' diffusion
+    merge(mos, [layer for layer in MERGED if flush == "gate" or layer != "npc"])
     mos.extend(other)
     return mos.moved(flip=True) if side == "below" else mos
 
 
-def slots(nets, apart, wide=frozenset()):
-    """Track or spine positions in pitches. Nets kept apart go to opposite ends, and wide nets get empty pitches."""
-    nets = list(nets)
+def slots(nets, apart, wide=frozenset(), near=(), top=True):
+    """Track or spine positions in pitches. Nets kept apart go to opposite ends, and wide nets get empty pitches.
+    Nets in near go to the top end, or the bottom one, the first of them outermost."""
+    ends = [net for net in near if net in nets]
+    nets = [net for net in nets if net not in ends]
     for pair in apart:
         if pair <= set(nets) and len(nets) > 2:
             first, second = sorted(pair, key=nets.index)
@@ -205,6 +218,7 @@ def slots(nets, apart, wide=frozenset()):
                 nets.append(second)
             else:
                 nets.insert(0, second)
+    nets = nets + ends[::-1] if top else ends + nets
     at, out = 0, {}
     for index, net in enumerate(nets):
         if index and (net in wide or nets[index - 1] in wide or {nets[index - 1], net} in apart):
@@ -214,12 +228,12 @@ def slots(nets, apart, wide=frozenset()):
     return out
 
 
-def channel(y, nets, apart, wide):
+def channel(y, nets, apart, wide, near=(), top=True):
     """Track centres upward from y, and the channel's top."""
     if not nets:
         return {}, y + 2 * CHANNEL_MARGIN
     first = y + CHANNEL_MARGIN + dev.WIRE // 2
-    tracks = {net: first + at * dev.TRACK_PITCH for net, at in slots(nets, apart, wide).items()}
+    tracks = {net: first + at * dev.TRACK_PITCH for net, at in slots(nets, apart, wide, near, top).items()}
     return tracks, max(tracks.values()) + dev.WIRE // 2 + CHANNEL_MARGIN
 
 
@@ -269,12 +283,12 @@ def finish(layout, channels, spine_x, spans, vss_x, ring, path, cell, ports):
 
 
 def build(path, cell=CELL, ports=PORTS, devices=DEVICES, resistors=RESISTORS, rows=ROWS, apart=KEEP_APART,
-          wide=WIDE, spine_order=SPINE_ORDER):
+          wide=WIDE, near=NEAR, spine_order=SPINE_ORDER):
     """Draws the rows with their channels, spines, ties and ring; returns the width and height in um."""
     layout = dev.Shapes()
     channels, ties, outside = [], [], []
     table = rows
-    rows = [place_row(*row, devices, resistors) for row in table]
+    rows = [place_row(*row[:3], devices, resistors, *row[3:]) for row in table]
 
     # rows flush right against the spines, so the short rows' tracks stay short
     ends = [row.bbox(["diff", "poly", "li1", "met1"])[2] for row in rows]
@@ -295,21 +309,21 @@ def build(path, cell=CELL, ports=PORTS, devices=DEVICES, resistors=RESISTORS, ro
 
     # rows, their channels and ties, bottom up; the ring ties the first row's low side
     y = 0
-    for index, ((model, side, _), row) in enumerate(zip(table, rows)):
+    for index, ((model, side, *_), row) in enumerate(zip(table, rows)):
         low, high = ("top", "bottom") if side == "below" else ("bottom", "top")
         kind = ("n" if dev.MODELS[model]["well"] else "p") if model in dev.MODELS else None
         if kind and (index > 0 or kind == "n"):
             tie(kind)
         box = row.bbox()
         low_nets = nets_of([t for t in row.terminals if t.role == low]) + (spare if index == 0 else [])
-        tracks, y = channel(y, low_nets, apart, wide)
+        tracks, y = channel(y, low_nets, apart, wide, near, top=True)
         row = row.moved(dy=y - box[1])
         channels.append((tracks, [t for t in row.terminals if t.role == low]))
         y = row.bbox()[3]
         if kind != "n":
             outside.append((row.bbox()[1], y))
         high_terms = [t for t in row.terminals if t.role == high]
-        tracks, y = channel(y, nets_of(high_terms), apart, wide)
+        tracks, y = channel(y, nets_of(high_terms), apart, wide, near, top=False)
         channels.append((tracks, high_terms))
         if kind:
             tie(kind)
@@ -321,6 +335,7 @@ def build(path, cell=CELL, ports=PORTS, devices=DEVICES, resistors=RESISTORS, ro
         for net in tracks:
             seen.setdefault(net, []).append(index)
     spine_nets = [net for net, where in seen.items() if len(where) > 1 and net not in ("VSS", "VDD")]
+    spine_nets += ["VSS"] if "VSS" in spine_order else []
     spine_nets.sort(key=lambda net: spine_order.index(net) if net in spine_order else len(spine_order))
     if any(kind == "n" for kind, _, _ in ties) or len(seen.get("VDD", [])) > 1:
         spine_nets.insert(0, "VDD")
@@ -336,15 +351,28 @@ def build(path, cell=CELL, ports=PORTS, devices=DEVICES, resistors=RESISTORS, ro
     ring_y1 = top + RING_GAP + RING_WIDTH
     vss_x = ring_x1 - RING_WIDTH // 2
 
-    # ties: p to the ring on the left, n in the well out to the VDD spine; one n-well round the p rows and n-ties
+    # a VSS spine runs from ring to ring and takes the VSS tracks in place of the ring's far side
     spans = {net: [] for net in spine_x}
+    if "VSS" in spine_x:
+        spans["VSS"] += [ring_y0 + RING_WIDTH // 2, ring_y1 - RING_WIDTH // 2]
+        vss_x = None
+
+    # ties: p to the ring on the left, n in the well out to the VDD spine, each under a met2 strap that screens
+    # the tracks of one channel from those of the next
     for kind, y0, y1 in ties:
         if kind == "p":
-            layout.extend(dev.tie("p", ring_x0 + RING_WIDTH, y0, right, y1))
+            x0, x1 = ring_x0 + RING_WIDTH, right
         else:
-            layout.extend(dev.tie("n", 0, y0, spine_x["VDD"] + dev.WIRE // 2, y1))
+            x0, x1 = 0, spine_x["VDD"] + dev.WIRE // 2
             spans["VDD"].append((y0 + y1) // 2)
+        layout.extend(dev.tie(kind, x0, y0, x1, y1))
+        layout.extend(dev.strap(x0, y0, x1, y1))
+
+    # one n-well round the p rows and n-ties, reaching under the spines left of VSS's
     well = layout.bbox(["nwell"])
+    under = [x for x in spine_x.values() if x < spine_x.get("VSS", 0)]
+    if well and under:
+        well = (*well[:2], max(well[2], max(under) + dev.WIRE // 2 + dev.WELL_MARGIN), well[3])
     if well:
         layout.rects = [r for r in layout.rects if r[0] != "nwell"]
         layout.add("nwell", *well)

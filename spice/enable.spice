@@ -1,5 +1,5 @@
 * enable input, power-down drivers and clock buffer
-.subckt enable VDD VSS EN CMP PD PDB CLK PRE
+.subckt enable VDD VSS EN CMP PD PDB CLK PRE VBN
 
 * Schmitt trigger, output high while EN is low
 * thresholds 0.90 and 0.61 V at tt, 0.89 and 0.40 V at ss -40 C 1.62 V
@@ -21,23 +21,25 @@ XMD2p PD PDB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 
 * clock hold-off after enable
 * The comparator can give CMP a 2 ns pulse some 15 ns after its release, with RAMP near 0 V and
 * VTH still settling, so the clock gate opens only when ready rises. The same interval is the
-* switches' line precharge (PRE), which needs the bias up first, so it lasts about 350 ns.
+* switches' line precharge (PRE), which needs the bias up. So hold is set to VDD in power-down and
+* discharged by one VBN unit, and the hold-off starts only once the bias runs, after EN or late on
+* a supply ramp alike. VBP would not serve, since the bias's start-up pulls it down. The unit draws
+* nothing in power-down or once hold reaches VSS, and XCH to VDD keeps hold high through a ramp.
 * ready only falls 5 to 10 ns after PD, so PDB stays on the gate and still cuts CLK at once when
 * EN falls.
-* 4 x 84 kohm and 1.8 pF, RC = 605 ns, and the first inverter trips at about 0.41 VDD, so CLK is
-* held 325 ns after EN at tt, 282 ns at ff_hot and 400 ns at ss_cold
-XRH1 PDB h1 VSS sky130_fd_pr__res_high_po w=0.35 l=84
-XRH2 h1 h2 VSS sky130_fd_pr__res_high_po w=0.35 l=84
-XRH3 h2 h3 VSS sky130_fd_pr__res_high_po w=0.35 l=84
-XRH4 h3 hold VSS sky130_fd_pr__res_high_po w=0.35 l=84
-XCH hold VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* reset, takes hold under 0.1 V within 10 ns of PD, so a short low on EN restarts the full hold-off
-XMHr hold PD VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1.1 pF from VDD to 0.41 VDD on one unit holds CLK 196 ns after EN at tt, 135 ns at ff_hot and
+* 336 ns at ss_cold
+XMHU hold VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCH hold VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* reset, takes hold to VDD within 10 ns of PD, so a short low on EN restarts the full hold-off
+XMHr hold PDB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * long channels keep the crowbar current of the slow input ramp under 5 uA
 XMH1n holdb hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMH1p holdb hold VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMH2n ready holdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMH2p ready holdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMH2n holdr holdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMH2p holdr holdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMH3n ready holdr VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMH3p ready holdr VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * line precharge, NOR of PD and ready
 XMP1p pm PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -5,7 +5,7 @@ Xbias VDD VSS PD PDB VBN VBNC VBP VBPC bias
 Xdivider VDD VSS PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTH divider
 Xcomparator VDD VSS PD PDB VBP VBPC VBN RAMP VTH CMP CMPB comparator
 Xswitches VDD VSS PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH PRE switches
-Xenable VDD VSS EN CMP PD PDB CLK PRE enable
+Xenable VDD VSS EN CMP PD PDB CLK PRE VBN enable
 
 * timing capacitor, 0.4 of C_T to VDD with the RAMP parasitics counted
 * top plates on RAMP so the bottom plates' substrate capacitance sits on the rails

@@ -1,11 +1,14 @@
 buffer_delay: enable block, CMP to CLK into 0.2 pF, and the Schmitt thresholds
 .include spice/enable.spice
+.include spice/bias.spice
 Vsupply VDD 0 {vdd}
 Ven enr 0 pwl(0 0 100n 0 1.1u {vdd} 1.2u {vdd} 2.2u 0)
 Ren enr EN 1k
 Vcmp cmpr 0 pulse(0 {vdd} 0 0.5n 0.5n 100n 200n)
 Rcmp cmpr CMP 300
-Xenable VDD 0 EN CMP PD PDB CLK PRE enable
+* the bias, whose VBN times the hold-off
+Xbias VDD 0 PD PDB VBN VBNC VBP VBPC bias
+Xenable VDD 0 EN CMP PD PDB CLK PRE VBN enable
 Cclk CLK 0 0.2p
 .tran 0.05n 2.4u
 .meas tran schmitt_up_v find v(EN) when v(PDB)={vdd/2} rise=1

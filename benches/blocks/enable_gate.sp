@@ -2,6 +2,7 @@ enable block: clock hold-off after EN rises, the cut when EN falls, and its supp
 .option method=gear
 
 .include spice/enable.spice
+.include spice/bias.spice
 
 Vdd VDDS 0 {vdd}
 Vblock VDDS VDD 0
@@ -19,7 +20,9 @@ Cpd PD 0 0.3p
 Cpdb PDB 0 0.3p
 Cclk CLK 0 0.2p
 
-XDUT VDD 0 EN CMP PD PDB CLK PRE enable
+* the bias, whose VBN times the hold-off, outside the block's current
+Xbias VDDS 0 PD PDB VBN VBNC VBP VBPC bias
+XDUT VDD 0 EN CMP PD PDB CLK PRE VBN enable
 
 .tran 0.1n 4.5u
 .meas tran holdoff_time trig v(EN) val={vdd/2} rise=1 targ v(CLK) val={vdd/2} rise=1
