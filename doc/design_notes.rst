@@ -79,7 +79,8 @@ Large mirror units slowed the start after enable
    (W=7 L=8.5 and W=7.5 L=10) the first settled edge comes 0.94 us after enable at ss_cold, and the
    sigma over 20 samples is 0.68, 0.92 and 0.50% for I_C / I_D and 0.72, 0.95 and 0.54% for k, at tt,
    ss_cold and ff_hot, on the extracted layout (``signoff run signoff/switches.toml``). That is under
-   the 1% aim but not well under it at ss_cold. More area would need more current into gp and gu.
+   the 1% aim but not well under it at ss_cold. The line precharge later allowed the larger PMOS
+   units again (see the entry on the mismatch sample below).
 
 Bias left in its zero-current state by a DC start
    With a plain operating point the bias block stayed off at ss_cold in ``benches/switches_ratio.sp``
@@ -107,6 +108,65 @@ VTH capacitance changed with the comparator state
    without the comparator, ``benches/blocks/ramp_cap.sp``). Both halves of the tap's split are MIM, so
    the division follows the capacitor corner, with 16 fF of poly, drain and wiring left out of the MIM.
 
+Mirror lines carried a rail step into I_H
+   The rail-step scan of the first drawn core blamed the comparator's own response for the periods lost
+   to a step just before the falling decision. That reading was wrong. With ideal 2 pF from gp to VDD
+   and from gu and gc to VSS inside the extracted switches, ripple at ss_cold and 2.9 MHz fell from
+   4.08% to 0.95%, and an ideal buffer in front of INN changed nothing more. The lines follow a step
+   through what they keep to the other rail and settle through about 80 kohm, and I_H reaches VTH only
+   while CMP is high, so the tap's division collapsed in that phase alone. A held-state bench such as
+   ``benches/blocks/ramp_cap.sp`` cannot see this term. gp now carries gate capacitors to VDD and gc to
+   VSS, and ``benches/switches_railstep.sp`` reads each current from 5 ns after a 50 mV, 1 ns step of
+   either sign. The first sizing (12 units of 10 x 10 um on gp, 4 on gc, 3 on gu) gave I_C 0.19%, I_D
+   0.16% and I_H 0.27% at ss_cold on the extracted block. With the larger mirrors of a later entry,
+   two units on gp beside 12 pF of mirror gates and seven on gc give I_C 0.23%, I_D 0.14% and I_H
+   0.14% at ss_cold, the worst corner (``signoff run signoff/switches.toml``).
+
+Unit drain xh coupled to VDD
+   That I_H figure came from 1.58 fF of wiring between the hysteresis unit drain xh and VDD. A step
+   pushes xh up, the cascode's current dips, and I_H reaches its new level only some 8 ns later. The
+   same run with that one capacitor taken out of the extracted netlist gave 0.16%.
+   xh's track now runs beside its own row with a VSS strap between channels, which leaves 0.05 fF to
+   VDD, and the final block gives I_H 0.14% (``signoff run signoff/switches.toml``).
+
+More gate on gu made the rail step worse
+   The step on gc reaches gu through XRNC, so the larger gu's capacitance, the longer gu keeps gc's
+   error. Three gu units alone made the step worse, and NMOS mirror units of W=14.25 L=19 took I_D to
+   0.25% and I_H to 0.33% at ss_cold on the schematic (0.05 and 0.08% at W=10.5 L=14). gu carries no
+   capacitor beyond its mirror gates.
+
+Mismatch sample moved with the netlist order
+   Adding the capacitors and the precharge reordered the extracted netlist, which gives each device
+   another draw of the same 20 seeds. Sigma of I_C / I_D at ss_cold went from 0.92 to 1.06% with no
+   change to the mirrors, and the committed mirrors gave 1.27% on the schematic with those seeds. The
+   1% row was never met with margin. The PMOS groups carry most of it (about 1.1% of the 1.33%
+   against 0.7% for the NMOS), because the pfets run at gm/ID 10.5 at ss, -40 C with no room to lower
+   it. With the precharge in place the mirrors can be large again: W=14 L=17 PMOS (four times the
+   area) and W=10.5 L=14 NMOS (twice) give 0.78, 0.43 and 0.59% at ss_cold, tt and ff_hot on the
+   schematic, and k 0.48% at most.
+   On the extracted block the sigma is 0.78% (I_C / I_D) and 0.72% (k) at ss_cold, the
+   worst corner.
+
+Decoupled lines slowed the start after enable
+   With the capacitors of the first sizing, the first settled edge came 3.92 us after enable at
+   ss_cold, because gp slews about 12 pF on the mirrors' own 3.2 uA. During the clock hold-off each line
+   is now tied through a transmission gate to a replica at 16 times the current and then let go.
+
+Short replicas left the lines off their levels
+   Replicas at L=1 left gp 30 mV from its settled level, and the periods then ran 1 to 1.7% long until
+   about 2.5 us. At L=2 gp comes within a few mV, but the NMOS replica XQND, at the scaled width, still
+   left gu 20 to 24 mV high at every corner against the L=14 mirror. XQND is now 1.4 times wider, which
+   brings gu and gc within 6 mV at tt and ss_cold.
+
+Kit bins stop at W=100
+   The feed replica was written as one nfet_01v8 of W=128, beyond every bin of the kit's models. It is
+   now sixteen units of W=8 L=2, each a copy of XMFU.
+
+Rail-step bench rang at a 2 ns step
+   With a 2 ns maximum time step the currents rang for tens of ns after each rail edge, which looked like
+   a line settling. The ringing followed the step size, not the circuit, and went away at 0.2 ns, which
+   ``benches/switches_railstep.sp`` uses.
+
 Divider
 -------
 
@@ -114,6 +174,13 @@ Trim switches moved R_TH with the supply
    At W=8 the top trim switches lost gate drive at 1.62 V, because the higher bits sit up to 0.4 V below
    VDD, and R_TH at code 32 fell 0.82% from 1.62 to 1.98 V at ss, -40 C (``benches/blocks/supply_terms.sp``).
    At W=32 (PMOS) and W=16 (NMOS) the change is 0.22%, and 0.003% at code 0, where every switch is off.
+
+Tap division read from a held state
+   The tap's split was set with ``benches/blocks/ramp_cap.sp``, which holds the comparator in one state
+   and gave 0.398 and 0.403. In the running oscillator, from one stepped run differenced against the same
+   deck without the step (``make railstep-scan``), VTH's division read 0.35 in both phases at ss_cold
+   against RAMP's 0.397 and 0.404, a gap of 2.5 mV for a 50 mV step. Moving about 6 fF from XCVD to XCVU
+   closed half of it, so the two plates were swapped (XCVU 4.96 um, XCVD 4.41 um). @@TAPFIX@@
 
 Layout
 ------
@@ -288,7 +355,8 @@ Switches' local mirrors brought rail steps into the ramp currents
    the schematic comparator 1.12%. So the local PMOS diode line gp and the cascode gate line gc, which
    is fed through a res_high_po, carry a rail step into I_C and I_D. A 200 fF MIM from gp to VDD or from
    gc to VSS alone brought 3.56% to 2.4%. Both together slowed the start after enable so far that the
-   bench's reference period still held the first long cycle, and were not taken. This is open.
+   bench's reference period still held the first long cycle, and were not taken then. The lines are
+   now decoupled and precharged (entries under Current switches).
 
 Mid-code frequency centred on the spread
    With the revised switches and the drawn blocks the mid-code frequency fell to 3.98 MHz at tt. The
@@ -593,6 +661,20 @@ Buffer-delay bench paired the wrong edges
    hold-off the number of CLK edges swallowed after enable differs by corner, and at ss_cold the delays
    read one CMP period. Both edges are now timed from 1.5 us (0.268 and 0.309 ns at tt, 0.400 and 0.418
    ns at ss_cold).
+
+Hold-off ran out before the bias on a supply ramp
+   Timed from PDB, the hold-off and with it the line precharge ended while the supply was still near
+   1 V, before the bias ran. At ss_cold the lines then charged on the mirrors' own currents, and
+   ``benches/powerup.sp`` saw no settled edge within 4 us of the ramp's end. The hold capacitor is now
+   set to VDD in power-down and discharged by one VBN unit, so the hold-off starts only once the bias
+   runs. A VBP unit was tried first and gave 36 ns at tt, because the bias's start-up pulls VBP down and
+   the unit then carries many times its current.
+
+Hold-off that ended at the first decision
+   At 1.35 pF the hold-off ended within about 20 ns of the first CMP rise, while the lines were still
+   being let go, and the first period ran 3 to 9% long. At ss_cold that put the first settled edge at
+   1.02 us. At 1.1 pF the lines are let go earlier and the first period is 1.5 to 2.5% long, and the
+   enable time is 0.76 us at ss_cold (schematic blocks with the extracted comparator, run_deck).
 
 Model
 -----

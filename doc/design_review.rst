@@ -122,10 +122,13 @@ reading the first cut's waveforms and sign-off run. Figures are from the sign-of
      - VTH's fast division depended on the comparator state (0.40 against 0.344), and only one half of
        the tap's split followed the MIM corner.
      - Keeps ripple open
-     - I_H is switched below its cascode, both halves of the split are MIM, and the split is set with the
-       extracted comparator to 0.398 and 0.403 in the two states at tt.
-     - ``benches/blocks/ramp_cap.sp`` on the extracted blocks, and ``make railstep-scan`` at tt and
-       ss_cold, whose tables are in the design notes.
+     - I_H is switched below its cascode and both halves of the split are MIM. The held-state bench
+       read 0.398 and 0.403 in the two states at tt, but the running oscillator read VTH at 0.35 in both
+       phases at ss_cold against RAMP's 0.40, and the rail-step scan's worst periods came from I_H
+       following the rail through the switches' mirror lines, not from the comparator (row T1). The
+       split was set again from the differenced scan (row T8).
+     - ``make railstep-scan`` at the three corners and both signs, whose tables are in the design notes.
+       ``benches/blocks/ramp_cap.sp`` holds one state and cannot show the I_H term.
    * - S3
      - The delay budget ignored the other supply terms (trim switches, currents, divisions, dump nodes).
      - Blocks supply_sensitivity at ss_cold
@@ -202,8 +205,94 @@ reading the first cut's waveforms and sign-off run. Figures are from the sign-of
    * - F8
      - The rail-step tracking and decision sensitivity now depend on the switches' local mirror lines.
      - Ripple rose from 1.75% to 3.81% at ss_cold, 2.9 MHz
-     - Not fixed. Decoupling gp to VDD or gc to VSS brought 3.56% to 2.4% in a trial.
-     - ripple rows of signoff/timebase.toml (open).
+     - Fixed with row T1. gp is decoupled to VDD and gc to VSS, and the lines are precharged during the
+       clock hold-off so that the start stays fast.
+     - Rows ic_step, id_step and ih_step of signoff/switches.toml, and the ripple row of
+       signoff/timebase.toml at nine points.
+
+Third review, after the drawn core
+----------------------------------
+
+The ripple and loop-delay waveforms of the extracted oscillator were read cycle by cycle, and three
+diagnostic runs changed the netlist in ways that are not designs (ideal capacitors on the switches'
+mirror lines, an ideal buffer in front of the comparator's INN, the first-stage mirror swapped to
+nfet_01v8_lvt) to separate the causes. A reviewer who had no part in the revision then read the
+plan and the netlists and worked cases by hand, which gave rows T6 to T8. Figures are from the runs
+that each row names, all made on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - At ss_cold, 2.9 MHz, two of 40 periods lost 4.11% and 2.88%, each with a step 13 to 18 ns before
+       CMP fell. Ideal 2 pF on gp, gu and gc brought the nine ripple points to 0.51 to 1.18%, so I_H and
+       I_D follow a rail step through the switches' mirror lines. The comparator's own response is not
+       the cause.
+     - Blocked ripple (4.08% against 1.5%)
+     - gp is decoupled to VDD and gc to VSS with gate capacitors, and gu carries the larger NMOS mirror
+       gates. @@T1FIX@@
+     - Rows ic_step, id_step and ih_step of signoff/switches.toml, and the ripple row of
+       signoff/timebase.toml at its nine points.
+   * - T2
+     - With the lines decoupled the first steady cycle came 3.6 us after enable at ss_cold.
+     - Would block enable_time
+     - The lines are precharged from replicas at 16 times the current while the clock hold-off lasts.
+       The hold-off is timed by a VBN unit, so it runs only once the bias does, after EN and on a
+       supply ramp alike. The replicas draw nothing in power-down or once released.
+     - enable_time, powerup_time and pdown_current of signoff/timebase.toml. @@T2RUN@@
+   * - T3
+     - The comparator's decision rows run both decisions at 0.4 VDD, while the oscillator's falling
+       decision happens at the lower trip point, where the pair keeps 43 mV at ff, 105 C, 1.62 V.
+     - The rows cannot see the cause of the supply miss
+     - Not changed here. The comparator revision moves the falling decision to the lower trip point of
+       code 0.
+     - Rows decision_rise and decision_fall of signoff/comparator.toml, in the comparator revision
+       that follows.
+   * - T4
+     - At ff, 105 C, code 32 the falling decision takes 15.3 ns at 1.62 V and 11.0 ns at 1.98 V, and the
+       rising decision 10.3 to 11.2 ns everywhere.
+     - Blocks supply_sensitivity (4.50% against 1%)
+     - Not changed here. It is the comparator revision's target (pair headroom at every lowest trip
+       point, decision levels referred to one rail, X near the next trip on at most 40 fF).
+     - ``make loop-delay`` and the supply row, in the comparator revision.
+   * - T5
+     - The drawn comparator carries 27 fF of wiring on X and 48 fF on Y, against 2 and 3 fF estimated.
+     - Adds to every decision
+     - Not changed here. The comparator revision is drawn with X and Y at most 8 fF of wiring each.
+     - The comparator's extraction, in the comparator revision.
+   * - T6
+     - A diode-connected first-stage load cannot give the pair its headroom at code 0 at ff, 105 C,
+       1.62 V.
+     - Would block supply_sensitivity at ff_hot
+     - Not changed here. The comparator revision folds the first stage into low-voltage NMOS sinks.
+     - ``benches/blocks/loop_delay.sp`` at code 0, ff, 105 C, 1.62 V, in the comparator revision.
+   * - T7
+     - The trial points of the comparator attempts ran ss, -40 C only at 1.62 V and never ran ss, 105 C,
+       code 0, 1.62 V.
+     - Risks supply_sensitivity at ss_cold and tt
+     - Not changed here. Every comparator trial of the revision runs both supplies at each corner and
+       that point.
+     - The loop-delay tables of the comparator revision in these notes.
+   * - T8
+     - A division read off the ripple bench's own waveforms carries the ramp's slope during the edge and
+       VTH's settling after each I_H switch, which are as large as the error sought.
+     - Would tune the tap on wrong readings
+     - Divisions are read by ``timebase.railstep.step_division`` from one stepped run differenced
+       against the same deck without the step, and the tap's split was set from that reading. @@T8FIX@@
+     - ``tests/test_railstep.py`` and ``make railstep-scan`` at three corners and both signs.
+   * - T9
+     - A comparator that decides in a few ns shortens every period by 15 to 25 ns and widens the
+       untrimmed spread, already 3.508 to 6.499 MHz over the crossings.
+     - Would move freq_midcode at the crossings out of its window
+     - Not changed here, because the comparator is not. C_T is centred again after the comparator
+       revision.
+     - ``make crossings``, in the comparator revision.
 
 Review runs
 -----------

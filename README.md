@@ -88,7 +88,8 @@ on signoff/switches.toml, signoff/comparator.toml and signoff/timebase.toml.
 
 Longer runs stay outside CI, and their tables are recorded in `doc/design_notes.rst`: `make crossings`
 (each block's shortest bench and the oscillator at the crossings of the ranges), `make trim-sweep`
-(all 64 codes at tt), `make railstep-scan` (one rail step before each decision at tt and ss_cold) and
+(all 64 codes at tt), `make railstep-scan` (one 50 mV rail step at a time, before each decision and in
+the middle of each phase, both signs, at the three corners, with RAMP's and VTH's share of it) and
 `make loop-delay` (the comparator and switches' loop delay at each corner, supply, slope and code).
 `make ripple-sweep` runs the Verilog-A model at about 60 ripple frequencies from 0.1 to 50 MHz at each
 corner, beside the transistors at 2.9 MHz, and `make curves` draws the datasheet's curves. Their
@@ -116,6 +117,6 @@ failed is on the pending list.
 | `layout/` | gdstk scripts: the kit's layers and a MOSFET with its contacts, one script a drawn block, and the picture script |
 | `signoff/` | the configurations, the locked limits copy and the pending list |
 | `doc/` | the datasheet, design notes and the design review table, and their plots |
-| `tests/` | pytest tests on synthetic waveforms, the model fit's arithmetic and the kit header, and the planted faults (a swapped comparator input, the hysteresis mirror drawn with one unit more than I_D, and a mirror gate drawn on the cascode line) |
+| `tests/` | pytest tests on synthetic waveforms (among them the rail-step division reading), the model fit's arithmetic and the kit header, and the planted faults (a swapped comparator input, the hysteresis mirror drawn with one unit more than I_D, and a mirror gate drawn on the cascode line) |
 
 `make tables` writes the gm/ID tables (`build/tables/`) that the device comments cite.
