@@ -236,7 +236,9 @@ that each row names, all made on 2026-12-24.
        the cause.
      - Blocked ripple (4.08% against 1.5%)
      - gp is decoupled to VDD and gc to VSS with gate capacitors, and gu carries the larger NMOS mirror
-       gates. @@T1FIX@@
+       gates.
+       On the extracted switches a 50 mV step moves I_C, I_D and I_H by at most 0.23, 0.14 and 0.14%
+       from 5 ns on, and the ripple row reads 0.48 to 1.23% at its nine points (sign-off run).
      - Rows ic_step, id_step and ih_step of signoff/switches.toml, and the ripple row of
        signoff/timebase.toml at its nine points.
    * - T2
@@ -245,7 +247,9 @@ that each row names, all made on 2026-12-24.
      - The lines are precharged from replicas at 16 times the current while the clock hold-off lasts.
        The hold-off is timed by a VBN unit, so it runs only once the bias does, after EN and on a
        supply ramp alike. The replicas draw nothing in power-down or once released.
-     - enable_time, powerup_time and pdown_current of signoff/timebase.toml. @@T2RUN@@
+     - enable_time, powerup_time and pdown_current of signoff/timebase.toml.
+       In the sign-off run the first settled edge comes 0.42 to 0.82 us after enable and 0.05 to 0.61 us
+       after a supply ramp, and the part draws 9.8 nA in power-down at tt.
    * - T3
      - The comparator's decision rows run both decisions at 0.4 VDD, while the oscillator's falling
        decision happens at the lower trip point, where the pair keeps 43 mV at ff, 105 C, 1.62 V.
@@ -284,7 +288,11 @@ that each row names, all made on 2026-12-24.
        VTH's settling after each I_H switch, which are as large as the error sought.
      - Would tune the tap on wrong readings
      - Divisions are read by ``timebase.railstep.step_division`` from one stepped run differenced
-       against the same deck without the step, and the tap's split was set from that reading. @@T8FIX@@
+       against the same deck without the step, and the tap's split was set from that reading.
+       The divisions agree within 0.010 at tt and ss_cold and differ by 0.013 at ff_hot with CMP high,
+       which stays on the pending list. A single step during the falling decision still moves its
+       period by up to 1.15% against the 0.5% target. That part is the comparator's own response and
+       stays open for the comparator revision.
      - ``tests/test_railstep.py`` and ``make railstep-scan`` at three corners and both signs.
    * - T9
      - A comparator that decides in a few ns shortens every period by 15 to 25 ns and widens the

@@ -50,23 +50,23 @@ Run: `signoff run signoff/timebase.toml` (signoff 1.6c) on 2026-12-24, verdict S
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| oscillates at mid code, typical corner | at least 3.5, at most 6.5 | 4.9187 | MHz | tt | 4.9187 | 4.9187 | met on the schematic |
-| frequency after trim, tt, 1.8 V, 27 C | at least 4.95, at most 5.05 | 5.0145 | MHz | tt | 5.0145 | 5.0145 | met on the schematic |
-| frequency before trim, mid code | at least 3.5, at most 6.5 | 3.9657 | MHz | ss_cold | 3.9657 | 5.8975 | met on the schematic |
-| frequency before trim, mid code, mismatch | at least 3.5, at most 6.5 | 3.7754 | MHz | ss_cold sample 15 | 3.7754 | 6.0119 | met on the schematic |
-| frequency change across 1.62 to 1.98 V | at most 1 | 4.4993 | % | ff_hot | 0.27392 | 4.4993 | missed on the schematic |
-| peak period deviation with 50 mV square rail ripple | at most 1.5 | 4.0833 | % | ss_cold ripple_mhz=2.9 | 0.54867 | 4.0833 | missed on the schematic |
-| duty cycle | at least 45, at most 55 | 50.144 | % | ff_hot | 49.918 | 50.144 | met on the schematic |
-| duty cycle, mismatch | at least 45, at most 55 | 49.3 | % | ss_cold sample 5 | 49.3 | 50.357 | met on the schematic |
-| first full-swing edge after the enable crossing | at most 2 | 1.2073 | us | ss_cold | 0.62543 | 1.2073 | met on the schematic |
-| first full-swing edge after a 10 us supply ramp reaches 90% | at most 2 | 0.18274 | us | ss_cold | 0.0010908 | 0.18274 | met on the schematic |
-| supply current, running | at most 120 | 73.783 | uA | tt | 73.783 | 73.783 | met on the schematic |
-| supply current, power-down | at most 50 | 6.1008 | nA | tt | 6.1008 | 6.1008 | met on the schematic |
-| model period against the transistors | at most 2 | 0.666 | % | ss_cold | 0.1495 | 0.666 | met on the schematic |
-| drift after trim, -40 to 105 C | at most 2 | 4.2955 | % | tt | 4.2955 | 4.2955 | missed on the schematic (stretch) |
-| period jitter, an estimate from .noise | no limit | 363.68 | ps | tt | 363.68 | 363.68 | measured on the schematic (stretch) |
+| oscillates at mid code, typical corner | at least 3.5, at most 6.5 | 4.9697 | MHz | tt | 4.9697 | 4.9697 | met on the schematic |
+| frequency after trim, tt, 1.8 V, 27 C | at least 4.95, at most 5.05 | 5.0162 | MHz | tt | 5.0162 | 5.0162 | met on the schematic |
+| frequency before trim, mid code | at least 3.5, at most 6.5 | 4.0076 | MHz | ss_cold | 4.0076 | 5.9764 | met on the schematic |
+| frequency before trim, mid code, mismatch | at least 3.5, at most 6.5 | 3.8029 | MHz | ss_cold sample 15 | 3.8029 | 6.0831 | met on the schematic |
+| frequency change across 1.62 to 1.98 V | at most 1 | 4.4381 | % | ff_hot | 0.2948 | 4.4381 | missed on the schematic |
+| peak period deviation with 50 mV square rail ripple | at most 1.5 | 1.2255 | % | ss_cold ripple_mhz=9.7 | 0.48493 | 1.2255 | met on the schematic |
+| duty cycle | at least 45, at most 55 | 50.528 | % | ff_hot | 50.403 | 50.528 | met on the schematic |
+| duty cycle, mismatch | at least 45, at most 55 | 50.969 | % | ss_cold sample 15 | 49.984 | 50.969 | met on the schematic |
+| first full-swing edge after the enable crossing | at most 2 | 0.81573 | us | ss_cold | 0.41756 | 0.81573 | met on the schematic |
+| first full-swing edge after a 10 us supply ramp reaches 90% | at most 2 | 0.6116 | us | ss_cold | 0.053044 | 0.6116 | met on the schematic |
 | bias loop, overshoot of a unit current past its new value after a 5% step into the core | at most 10 | 0.37692 | % | ss_cold | 0.23579 | 0.37692 | met on the schematic |
 | bias loop, 90% settling of a unit current after a 5% step into the core | at most 500 | 210.84 | ns | ss_cold | 156.71 | 210.84 | met on the schematic |
+| supply current, running | at most 120 | 73.899 | uA | tt | 73.899 | 73.899 | met on the schematic |
+| supply current, power-down | at most 50 | 9.7653 | nA | tt | 9.7653 | 9.7653 | met on the schematic |
+| model period against the transistors | at most 2 | 0.5758 | % | ss_cold | 0.09867 | 0.5758 | met on the schematic |
+| drift after trim, -40 to 105 C | at most 2 | 4.2382 | % | tt | 4.2382 | 4.2382 | missed on the schematic (stretch) |
+| period jitter, an estimate from .noise | no limit | 357.09 | ps | tt | 357.09 | 357.09 | measured on the schematic (stretch) |
 <!-- end of results -->
 
 Rows that are missed stay open in `signoff/pending` with their figure and reason. The drawn blocks
