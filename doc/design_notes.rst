@@ -125,8 +125,7 @@ Mirror lines carried a rail step into I_H
 Unit drain xh coupled to VDD
    That I_H figure came from 1.58 fF of wiring between the hysteresis unit drain xh and VDD. A step
    pushes xh up, the cascode's current dips, and I_H reaches its new level only some 8 ns later. The
-   same run with that one capacitor taken out of the extracted netlist gave 0.16%.
-   xh's track now runs beside its own row with a VSS strap between channels, which leaves 0.05 fF to
+   same run with that one capacitor taken out of the extracted netlist gave 0.16%. xh's track now runs beside its own row with a VSS strap between channels, which leaves 0.05 fF to
    VDD, and the final block gives I_H 0.14% (``signoff run signoff/switches.toml``).
 
 More gate on gu made the rail step worse
@@ -142,10 +141,9 @@ Mismatch sample moved with the netlist order
    1% row was never met with margin. The PMOS groups carry most of it (about 1.1% of the 1.33%
    against 0.7% for the NMOS), because the pfets run at gm/ID 10.5 at ss, -40 C with no room to lower
    it. With the precharge in place the mirrors can be large again: W=14 L=17 PMOS (four times the
-   area) and W=10.5 L=14 NMOS (twice) give 0.78, 0.43 and 0.59% at ss_cold, tt and ff_hot on the
-   schematic, and k 0.48% at most.
-   On the extracted block the sigma is 0.78% (I_C / I_D) and 0.72% (k) at ss_cold, the
-   worst corner.
+   area) and W=10.5 L=14 NMOS (twice) give 0.78, 0.58 and 0.43% at ss_cold, tt and ff_hot on the
+   schematic, and k 0.48% at most. On the extracted block the sigma is 0.78% (I_C / I_D) and 0.72%
+   (k) at ss_cold, the worst corner.
 
 Decoupled lines slowed the start after enable
    With the capacitors of the first sizing, the first settled edge came 3.92 us after enable at

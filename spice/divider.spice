@@ -63,11 +63,10 @@ XMI5n TRIMB5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.1
 XMI5p TRIMB5 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * tap balance
-* Both halves are MIM, so the fast division of a rail step moves with the capacitor corner only
-* through the string, the I_H cascode drain and the wiring on VTH. The comparator's input, the switches'
-* I_H response and RAMP's own split leave VTH's share of a step in the running oscillator well under
-* what a count of plates gives, so the split is set from the differenced rail-step scan instead: VTH
-* 0.399 to 0.409 at tt and ss_cold against RAMP's 0.395 to 0.414.
+* Both halves are MIM, so the fast division of a rail step follows the capacitor corner. The
+* comparator's input and the I_H cascode add their own share, so the split is set from the rail-step
+* scan of the running oscillator rather than from a count of plates. VTH reads 0.399 to 0.409 at tt
+* and ss_cold against RAMP's 0.395 to 0.414.
 XCVU VTH VDD sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
 XCVD VTH VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31
 
