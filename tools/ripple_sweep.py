@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT))
 from kit import CORNERS, header  # noqa: E402
-from railstep_scan import DECK as STEP_DECK, scan, table  # noqa: E402
+from railstep_scan import DECK as STEP_DECK, markdown, scan, table  # noqa: E402
 from run_deck import cell_includes  # noqa: E402
 from timebase import model  # noqa: E402
 from timebase.bench import ripple_deviation  # noqa: E402
@@ -166,15 +166,15 @@ def main():
                   ""]
     for name, result in results.items():
         lines += [table(result["steps"], f"One 50 mV, 1 ns rail step on the model at {name}", reference="CLK"), ""]
-    lines += ["| Ripple (MHz) | " + " | ".join(f"{name} (%)" for name in results) + " |",
-              "|---|" + "---|" * len(results)]
     every = sorted(set(f for result in results.values() for f in result["swept"]))
+    rows = []
     for f in every:
         cells = []
         for result in results.values():
             value = result["swept"].get(f)
             cells.append("" if f not in result["swept"] else ("failed" if value is None else f"{value:.3f}"))
-        lines.append(f"| {f:.4g} | " + " | ".join(cells) + " |")
+        rows.append([f"{f:.4g}"] + cells)
+    lines += markdown(["Ripple (MHz)"] + [f"{name} (%)" for name in results], rows)
     text = "\n".join(lines) + "\n"
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "table.md").write_text(text)
