@@ -24,7 +24,7 @@ Vt4 T4 0 0
 Vramp RAMPN 0 dc {0.4*vdd} ac 1
 Xbiasn VDDN 0 PDN PDBN VBNN VBNCN VBPN VBPCN bias
 Xdividern VDDN 0 PDBN T0 T1 T2 T3 T4 T5 VTHN divider
-Xcomparatorn VDDN 0 PDN PDBN VBPN VBPCN VBNN RAMPN VTHN CMPN CMPBN comparator
+Xcomparatorn VDDN 0 PDN PDBN VBPN VBPCN VBNN VBNCN RAMPN VTHN CMPN CMPBN comparator
 Ccmpn CMPN 0 15f
 
 .csparam half={vdd/2}

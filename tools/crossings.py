@@ -40,7 +40,8 @@ BLOCKS = [
      {"rise_ns": (None, 1.0), "fall_ns": (None, 1.0)}),
 ]
 
-OSC_LIMITS = {"freq_mhz": (3.5, 6.5), "duty_pct": (45.0, 55.0)}
+OSC_LIMITS = {"freq_mhz": (3.5, 6.5), "duty_pct": (45.0, 55.0), "supply_change_pct": (-1.0, 1.0)}
+SUPPLIES = (1.62, 1.98)
 
 
 def label(point):
@@ -70,17 +71,31 @@ def block_job(job):
                           for name in names}
 
 
+def oscillate(point, extracted, tag="osc"):
+    """Frequency and duty of the oscillator at mid code at one point."""
+    where = OUT / folder_name(point) / tag
+    run(ROOT / "benches" / "osc.sp", label(point), where, cells=True, extracted=extracted)
+    wave = read_wrdata(where / "osc.txt")
+    return frequency_duty(wave.time, wave["v(clk)"], point[2])
+
+
 def osc_job(point, extracted=False):
-    where = OUT / folder_name(point) / "osc"
-    supply = point[2]
+    """The crossing itself, and the same point at the other end of the supply range for the supply change."""
+    other = (point[0], point[1], SUPPLIES[0] if point[2] == SUPPLIES[1] else SUPPLIES[1], point[3])
     try:
-        run(ROOT / "benches" / "osc.sp", label(point), where, cells=True, extracted=extracted)
-        wave = read_wrdata(where / "osc.txt")
-        freq, duty = frequency_duty(wave.time, wave["v(clk)"], supply)
+        freq, duty = oscillate(point, extracted)
     except (RuntimeError, MeasurementError) as error:
-        return "osc", point, {"freq_mhz": f"failed ({error})", "duty_pct": "failed"}
-    return "osc", point, {"freq_mhz": judge("freq_mhz", freq / 1e6, OSC_LIMITS),
-                          "duty_pct": judge("duty_pct", duty * 100, OSC_LIMITS)}
+        return "osc", point, {"freq_mhz": f"failed ({error})", "duty_pct": "failed", "supply_change_pct": "failed"}
+    figures = {"freq_mhz": judge("freq_mhz", freq / 1e6, OSC_LIMITS),
+               "duty_pct": judge("duty_pct", duty * 100, OSC_LIMITS)}
+    try:
+        other_freq, _ = oscillate(other, extracted, "osc_other_supply")
+    except (RuntimeError, MeasurementError) as error:
+        figures["supply_change_pct"] = f"failed ({error})"
+        return "osc", point, figures
+    low, high = (freq, other_freq) if point[2] == SUPPLIES[0] else (other_freq, freq)
+    figures["supply_change_pct"] = judge("supply_change_pct", (high - low) / low * 100, OSC_LIMITS)
+    return "osc", point, figures
 
 
 def main():
@@ -96,7 +111,7 @@ def main():
         results = list(pool.map(block_job, jobs)) + list(pool.map(lambda point: osc_job(point, args.extracted), CROSSINGS))
 
     columns = [(block, name) for block, _, names, _ in BLOCKS for name in names]
-    columns += [("osc", "freq_mhz"), ("osc", "duty_pct")]
+    columns += [("osc", "freq_mhz"), ("osc", "duty_pct"), ("osc", "supply_change_pct")]
     table = {(block, label(point)): figures for block, point, figures in results}
     source = ("the block benches on the schematic, the oscillator with its drawn blocks extracted"
               if args.extracted else "the schematic")

@@ -138,7 +138,7 @@ Rcmpb cmpbdrv CMPB 300
 
 Xbias VDD 0 PD PDB VBN VBNC VBP VBPC bias
 Xdivider VDD 0 PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTH divider
-Xcomparator VDD 0 PD PDB VBP VBPC VBN RAMP VTH CMPX CMPBX comparator
+Xcomparator VDD 0 PD PDB VBP VBPC VBN VBNC RAMP VTH CMPX CMPBX comparator
 Xswitches VDD 0 PD PDB VBN VBNC VBP VBPC CMP CMPB RAMP VTH PRE switches
 
 * timing capacitor as in the top level

@@ -24,7 +24,7 @@ Rth THSRC INN 63k
 Vinp RSRC 0 dc 0.648
 Rramp RSRC INP 300
 
-XDUT VDDC 0 PD PDB VBP VBPC VBN INP INN CMP CMPB comparator
+XDUT VDDC 0 PD PDB VBP VBPC VBN VBNC INP INN CMP CMPB comparator
 Ccmp CMP 0 15f
 Ccmpb CMPB 0 10f
 

@@ -39,7 +39,7 @@ Vramp RSRC 0 PWL(0 {vl} {t1} {vl} {t2} {vh+0.05} {t4} {vh+0.05} {t5} {vl-0.05}
 + {t6+500n} {vl+0.1} {t6+600n} {vl-0.1})
 Rramp RSRC INP 300
 
-XDUT VDDC 0 PD PDB VBP VBPC VBN INP INN CMP CMPB comparator
+XDUT VDDC 0 PD PDB VBP VBPC VBN VBNC INP INN CMP CMPB comparator
 Ccmp CMP 0 15f
 Ccmpb CMPB 0 10f
 
