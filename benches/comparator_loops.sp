@@ -49,6 +49,8 @@ run
 let supply = -1
 meas tran supply find v(VDD) at=0.05u
 let half = supply/2
+* kept as a string, because the step run below is a new plot that no longer holds half
+set half_value = $&half
 let t_up = -1
 let t_down = -1
 meas tran t_up when v(CMP)=$&half rise=1 from=0.1u
@@ -71,7 +73,7 @@ let cmp_before = 0
 let cmp_after = 0
 meas tran cmp_before find v(CMP) at=199.9n
 meas tran cmp_after find v(CMP) at=299.9n
-if cmp_before > half or cmp_after < half
+if cmp_before > $half_value or cmp_after < $half_value
   echo "the step did not switch CMP"
   quit
 end

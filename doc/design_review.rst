@@ -218,7 +218,8 @@ diagnostic runs changed the netlist in ways that are not designs (ideal capacito
 mirror lines, an ideal buffer in front of the comparator's INN, the first-stage mirror swapped to
 nfet_01v8_lvt) to separate the causes. A reviewer who had no part in the revision then read the
 plan and the netlists and worked cases by hand, which gave rows T6 to T8. Figures are from the runs
-that each row names, all made on 2026-12-24.
+that each row names, made on 2026-12-24, and for rows T3 to T7 and T9 on 2026-12-25 with the folded
+comparator.
 
 .. list-table::
    :header-rows: 1
@@ -254,35 +255,42 @@ that each row names, all made on 2026-12-24.
      - The comparator's decision rows run both decisions at 0.4 VDD, while the oscillator's falling
        decision happens at the lower trip point, where the pair keeps 43 mV at ff, 105 C, 1.62 V.
      - The rows cannot see the cause of the supply miss
-     - Not changed here. The comparator revision moves the falling decision to the lower trip point of
-       code 0.
-     - Rows decision_rise and decision_fall of signoff/comparator.toml, in the comparator revision
-       that follows.
+     - ``benches/comparator_decision.sp`` now runs the falling decision at the lower trip point of code 0
+       at the corner (the divider's tap at code 0 less a cascoded copy of the bias unit) and the rising
+       one at the upper trip point.
+     - Rows decision_rise and decision_fall of signoff/comparator.toml. On the drawn comparator they
+       read 11.2 to 11.7 ns and 6.6 to 11.7 ns against 4 ns, and stay open.
    * - T4
      - At ff, 105 C, code 32 the falling decision takes 15.3 ns at 1.62 V and 11.0 ns at 1.98 V, and the
        rising decision 10.3 to 11.2 ns everywhere.
      - Blocks supply_sensitivity (4.50% against 1%)
-     - Not changed here. It is the comparator revision's target (pair headroom at every lowest trip
-       point, decision levels referred to one rail, X near the next trip on at most 40 fF).
-     - ``make loop-delay`` and the supply row, in the comparator revision.
+     - The pair is folded into VBN sinks, and the folded stage drives a PMOS second stage whose output
+       rests between two clamps referred to VSS and trips an NMOS stage.
+       At ff, 105 C, code 32 the falling decision now takes 7.4 ns at 1.62 V and 7.0 ns at 1.98 V, and
+       D moves by +0.40 to +0.93 ns there (``make loop-delay``, extracted). The decisions in the loop still
+       take 7.0 to 14.7 ns against 4 ns, because Y rests about 0.2 V from the next trip.
+     - ``make loop-delay`` and the supply row of signoff/timebase.toml (0.26, 0.53 and 0.86% at tt, ss_cold and ff_hot, sign-off run of 2026-12-25).
    * - T5
      - The drawn comparator carries 27 fF of wiring on X and 48 fF on Y, against 2 and 3 fF estimated.
      - Adds to every decision
-     - Not changed here. The comparator revision is drawn with X and Y at most 8 fF of wiring each.
-     - The comparator's extraction, in the comparator revision.
+     - The folded comparator is drawn with X, Y and D each in one channel and no spine.
+     - The comparator's extraction: X 6.4 fF and Y 7.2 fF of wiring (design notes, "Folded comparator
+       drawn compact"); DRC, LVS and extraction of signoff/comparator.toml pass.
    * - T6
      - A diode-connected first-stage load cannot give the pair its headroom at code 0 at ff, 105 C,
        1.62 V.
      - Would block supply_sensitivity at ff_hot
-     - Not changed here. The comparator revision folds the first stage into low-voltage NMOS sinks.
-     - ``benches/blocks/loop_delay.sp`` at code 0, ff, 105 C, 1.62 V, in the comparator revision.
+     - The first stage is folded into low-voltage NMOS sinks with VBNC cascodes.
+     - ``benches/blocks/loop_delay.sp`` at code 0, ff, 105 C, 1.62 V: the pair keeps 0.202 V at 2.0 V/us
+       and 0.192 V at 1.2 V/us, and 0.591 V at ss, 105 C, code 0, 1.62 V; the fold nodes sit at 0.137 to
+       0.233 V (extracted).
    * - T7
      - The trial points of the comparator attempts ran ss, -40 C only at 1.62 V and never ran ss, 105 C,
        code 0, 1.62 V.
      - Risks supply_sensitivity at ss_cold and tt
-     - Not changed here. Every comparator trial of the revision runs both supplies at each corner and
-       that point.
-     - The loop-delay tables of the comparator revision in these notes.
+     - Every comparator of the fifth attempt ran both supplies at each corner, both slopes and codes 0
+       and 32, and ss, 105 C, code 0, 1.62 V, with a 50 mV rail step at each crossing.
+     - The loop-delay tables of the three candidates and of the drawn comparator in the design notes.
    * - T8
      - A division read off the ripple bench's own waveforms carries the ramp's slope during the edge and
        VTH's settling after each I_H switch, which are as large as the error sought.
@@ -298,9 +306,12 @@ that each row names, all made on 2026-12-24.
      - A comparator that decides in a few ns shortens every period by 15 to 25 ns and widens the
        untrimmed spread, already 3.508 to 6.499 MHz over the crossings.
      - Would move freq_midcode at the crossings out of its window
-     - Not changed here, because the comparator is not. C_T is centred again after the comparator
-       revision.
-     - ``make crossings``, in the comparator revision.
+     - On the drawn blocks the folded comparator's D at tt is about 2 ns shorter than the first cut's
+       and about 11 ns shorter at ff_hot. C_T is 1.43 pF, set from the schematic. Centring it on the
+       extracted spread (about 1.34 pF) would push the ripple row at ss_cold past its limit, so two
+       crossings stay under 3.5 MHz and are listed.
+     - ``make crossings`` with each crossing's supply change: 3.432 to 5.965 MHz, supply change -0.70 to
+       +1.04% (design notes, "Crossings").
 
 Review runs
 -----------

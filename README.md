@@ -12,8 +12,8 @@ supply nor the bias current:
 
     T = k R_TH C_T (1 + I_D / I_C) + D
 
-with k = 1, R_TH = 63 kohm at mid code, C_T = 1.28 pF and D the loop delay of the comparator and
-switches (about a fifth of the period). The tap sits at 0.4 VDD, and C_T is split 0.4 to VDD and 0.6 to VSS, so RAMP and VTH move
+with k = 1, R_TH = 63 kohm at mid code, C_T = 1.43 pF and D the loop delay of the comparator and
+switches (about 40 ns of 220 ns at tt). The tap sits at 0.4 VDD, and C_T is split 0.4 to VDD and 0.6 to VSS, so RAMP and VTH move
 together through a rail step.
 
 ```
@@ -70,7 +70,7 @@ Run: `signoff run signoff/timebase.toml` (signoff 1.6c) on 2026-12-24, verdict S
 <!-- end of results -->
 
 Rows that are missed stay open in `signoff/pending` with their figure and reason. The drawn blocks
-have their own configurations, `signoff/comparator.toml` (decision time and the swing clamps' step
+have their own configurations, `signoff/comparator.toml` (decision time and the local loops' step
 response) and `signoff/switches.toml` (I_C / I_D and k, with mismatch), which also carry DRC, LVS and
 extraction. The datasheet, `doc/datasheet.rst`, gives the same run's figures with their spread over
 the corners, the curves and the behavioural model `model/timebase.va`.
