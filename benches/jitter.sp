@@ -1,8 +1,9 @@
 jitter: period jitter estimate from .noise at the upper trip point
 * The comparator sits at its trip point with the divider on INN, and the noise at the first stage's
-* output X is referred to RAMP. The trip point is found in the transient, by a slow ramp up and down
-* on RAMPN, because a DC sweep of the folded comparator needs a transient operating point at every
-* step. The later stages add little once referred to the input. The running oscillator beside it gives the corner's own ramp slope at the upper trip point and
+* output X is referred to RAMP. The folded comparator is linear over well under a millivolt, so a DC
+* loop holds it there: RAMPN follows VTHN plus a small multiple of Z's distance from half the supply,
+* through an RC whose pole lies far below the noise band, so that the loop sets the operating point
+* and is absent from the noise. The later stages add little once referred to the input. The running oscillator beside it gives the corner's own ramp slope at the upper trip point and
 * the decision time, which bounds the noise bandwidth at 1/(2 t_d). Two independent crossings a
 * period each cost 2 sigma_v / slope. Devices are silent in transient, so this is an estimate.
 .include spice/timebase.spice
@@ -22,7 +23,12 @@ Vt1 T1 0 0
 Vt2 T2 0 0
 Vt3 T3 0 0
 Vt4 T4 0 0
-Vramp RAMPN 0 dc {0.4*vdd} ac 1 pwl(0 {0.4*vdd-15m} 0.6u {0.4*vdd-15m} 1.6u {0.4*vdd+15m} 2.6u {0.4*vdd-15m})
+* Vk is the loop's gain in V/V, 0 during the transient and set before the noise run
+Vk KLOOP 0 dc 0
+Bloop FBI 0 V = v(VTHN) + v(KLOOP)*({vdd/2} - v(xcomparatorn.z))
+Rloop FBI FB 1e9 noisy=0
+Cloop FB 0 1
+Vramp RAMPN FB dc 0 ac 1
 Xbiasn VDDN 0 PDN PDBN VBNN VBNCN VBPN VBPCN bias
 Xdividern VDDN 0 PDBN T0 T1 T2 T3 T4 T5 VTHN divider
 Xcomparatorn VDDN 0 PDN PDBN VBPN VBPCN VBNN VBNCN RAMPN VTHN CMPN CMPBN comparator
@@ -33,7 +39,7 @@ Ccmpn CMPN 0 15f
 * loops converge only through ngspice's transient fallback.
 .nodeset v(VBNN)=0.62 v(VBNCN)=0.78 v(VBPN)={vdd-1.12} v(VBPCN)={vdd-1.22}
 .control
-save v(xdut.ramp) v(xdut.vth) v(xdut.cmp) v(RAMPN) v(CMPN)
+save v(xdut.ramp) v(xdut.vth) v(xdut.cmp)
 tran 0.2n 2.6u
 let below = v(xdut.vth) - v(xdut.ramp)
 meas tran t_far when below=0.04 fall=1 from=2u
@@ -49,29 +55,18 @@ echo "decision_ns = $&decision_ns"
 set slope_value = $&slope
 set decision_value = $&decision
 
-* trip point of the comparator beside it, the mean of the ramp's two crossings
-let t_up = -1
-let t_down = -1
-meas tran t_up when v(CMPN)=half rise=1 from=0.6u
-meas tran t_down when v(CMPN)=half fall=1 from=1.6u
-if t_up < 0 or t_down < 0
-  echo "no trip point found"
-  quit
-end
-let trip_up = 0
-let trip_down = 0
-meas tran trip_up find v(RAMPN) at=t_up
-meas tran trip_down find v(RAMPN) at=t_down
-let trip_mean = (trip_up + trip_down)/2
-echo "trip point $&trip_mean V, rising $&trip_up V, falling $&trip_down V"
-set trip_value = $&trip_mean
 destroy all
 delete all
 
 * KLU breaks .noise, so the noise runs on the sparse solver, and only after the long transient
 option sparse
-alter Vramp dc = $trip_value
+alter Vk dc = 0.01
 op
+let x_v = v(xcomparatorn.x)
+let y_v = v(xcomparatorn.y)
+let z_v = v(xcomparatorn.z)
+let offset_mv = (v(RAMPN) - v(VTHN))*1e3
+echo "held at X $&x_v V, Y $&y_v V, Z $&z_v V, RAMPN - VTHN $&offset_mv mV"
 let fmax = 1/(2*$decision_value)
 noise v(xcomparatorn.x) Vramp dec 20 1k $&fmax
 let input_uv = inoise_total*1e6

@@ -558,6 +558,18 @@ Jitter bench slow on the extracted comparator
    serves. At tt, extracted, the input noise read 306 uV against 321 uV at CMP with the fine sweep, and
    the run took under 2 minutes with ``tools/run_deck.py``.
 
+Jitter operating point against a clamp
+   With the folded comparator, the jitter bench's sweep no longer found a linear point: the first
+   stage is linear over well under a millivolt, and the trip read from a slow ramp up and down on RAMPN
+   (the mean of two crossings 1.9 mV apart) left X and Y on the high clamp (Y 0.77 V, above the third
+   stage's trip), so ``.noise`` read 881 ps at tt from a clamped stage. A bisection with ``.op`` landed
+   in the same state. The bench now holds the comparator linear by a DC loop: RAMPN follows VTHN plus
+   0.01 times Z's distance from half the supply, through an RC whose pole (about 1e-10 Hz) lies far
+   below the noise band, so the loop sets the operating point and is absent from the noise. At tt,
+   extracted (``signoff sim signoff/timebase.toml jitter --corner tt``), the loop held X at 1.066 V, Y
+   at 0.644 V and Z at 0.774 V with RAMPN 1.26 mV above VTHN, and the estimate read 795 ps from 625 uV
+   input-referred (1 kHz to 45 MHz) on a 2.22 V/us ramp.
+
 Switches' local mirrors brought rail steps into the ramp currents
    With the revised switches and both drawn blocks extracted, ripple at ss_cold and 2.9 MHz rose to
    3.81% (sign-off run), against 1.75% for the first cut. Runs of ``benches/ripple.sp`` at ss_cold and

@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT))
 from kit import CORNERS, header  # noqa: E402
 from run_deck import DRAWN, cell_includes, extracted_netlist, measures, run  # noqa: E402
-from trim_sweep import steps, sweep, table  # noqa: E402
+from trim_sweep import read_table, steps, sweep, table  # noqa: E402
 from timebase import bench  # noqa: E402
 from timebase.run import SimulationError, frequency  # noqa: E402
 from timebase.trim import search  # noqa: E402
@@ -38,6 +38,7 @@ TARGET = 5.0e6
 TRIM_TEMP = 27
 C_DRAWN = 1.28e-12
 JOBS = 2
+TRIM_FROM = None
 
 LABELS = {"tt": "tt, 27 C", "ss_cold": "ss, -40 C, R and C high", "ff_hot": "ff, 105 C, R and C low"}
 FACTORS = ["rth", "ct", "ratio", "k"]
@@ -258,7 +259,11 @@ def supply_curve():
 # trim
 
 def trim_curve():
-    freqs = sweep(CORNERS["tt"], OUT / "trim", extracted=True, jobs=JOBS)
+    if TRIM_FROM:
+        freqs = read_table(TRIM_FROM)
+        print(f"trim curve from {TRIM_FROM}")
+    else:
+        freqs = sweep(CORNERS["tt"], OUT / "trim", extracted=True, jobs=JOBS)
     each = [None] + steps(freqs)
     write_csv("trim_curve.csv", ["code", "freq_hz", "step_pct"],
               [[code, "" if freq is None else f"{freq:.6e}", "" if step is None else f"{step:.4f}"]
@@ -529,13 +534,16 @@ CURVES = {"supply": supply_curve, "trim": trim_curve, "temperature": temperature
 
 
 def main():
-    global JOBS
+    global JOBS, TRIM_FROM
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--curves", nargs="+", choices=list(CURVES), default=list(CURVES),
                         help="temperature needs trim")
     parser.add_argument("-j", type=int, default=JOBS, help="ngspice runs at once, one thread each")
+    parser.add_argument("--trim-from", type=Path,
+                        help="table.md of tools/trim_sweep.py at tt, extracted, instead of sweeping again")
     args = parser.parse_args()
     JOBS = args.j
+    TRIM_FROM = args.trim_from
     if "temperature" in args.curves and "trim" not in args.curves:
         parser.error("the temperature curve takes its code from the trim sweep")
 

@@ -54,6 +54,25 @@ def table(freqs, title):
     return "\n".join(lines) + "\n"
 
 
+def read_table(path):
+    """Frequencies in Hz by code from a table this tool wrote, None where a run failed; an extracted
+    sweep at tt only, since that is what the datasheet's trim curve shows."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("Trim sweep at tt on drawn blocks extracted"):
+        raise ValueError(f"{path} is not an extracted trim sweep at tt")
+    freqs = {}
+    for line in lines:
+        if not line.startswith("| ") or line.startswith("| Code") or line.startswith("|---"):
+            continue
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != 3 or not cells[0].isdigit():
+            raise ValueError(f"unparsed line in {path}: {line}")
+        freqs[int(cells[0])] = None if cells[1] == "failed" else float(cells[1]) * 1e6
+    if sorted(freqs) != list(CODES):
+        raise ValueError(f"{path} does not hold every code")
+    return [freqs[code] for code in CODES]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
