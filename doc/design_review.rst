@@ -239,7 +239,8 @@ comparator.
      - gp is decoupled to VDD and gc to VSS with gate capacitors, and gu carries the larger NMOS mirror
        gates.
        On the extracted switches a 50 mV step moves I_C, I_D and I_H by at most 0.23, 0.14 and 0.14%
-       from 5 ns on, and the ripple row reads 0.48 to 1.23% at its nine points (sign-off run).
+       from 5 ns on, and the ripple row reads 0.42 to 1.48% at its nine points (sign-off run of
+       2026-12-25, folded comparator).
      - Rows ic_step, id_step and ih_step of signoff/switches.toml, and the ripple row of
        signoff/timebase.toml at its nine points.
    * - T2
@@ -249,8 +250,8 @@ comparator.
        The hold-off is timed by a VBN unit, so it runs only once the bias does, after EN and on a
        supply ramp alike. The replicas draw nothing in power-down or once released.
      - enable_time, powerup_time and pdown_current of signoff/timebase.toml.
-       In the sign-off run the first settled edge comes 0.42 to 0.82 us after enable and 0.05 to 0.61 us
-       after a supply ramp, and the part draws 9.8 nA in power-down at tt.
+       In the sign-off run of 2026-12-25 the first settled edge comes 0.53 to 1.01 us after enable and
+       0.08 to 0.69 us after a supply ramp, and the part draws 9.8 nA in power-down at tt.
    * - T3
      - The comparator's decision rows run both decisions at 0.4 VDD, while the oscillator's falling
        decision happens at the lower trip point, where the pair keeps 43 mV at ff, 105 C, 1.62 V.

@@ -160,6 +160,17 @@ def test_period_change_needs_a_full_period_and_shared_start():
         period_change(quiet, np.array([]), 550e-9)
 
 
+def test_period_change_with_the_step_on_an_edge():
+    # the step lands 16 ps after the quiet edge and moves the stepped one 21 ps past it
+    quiet = rises([200e-9] * 6)
+    step_time = quiet[2] + 16e-12
+    stepped = quiet.copy()
+    stepped[2] = step_time + 21e-12
+    stepped[3:] += 1e-9
+    expected = (quiet[3] + 1e-9 - stepped[2]) / 200e-9 - 1
+    assert period_change(quiet, stepped, step_time) == pytest.approx(expected, abs=1e-9)
+
+
 @pytest.mark.parametrize("values", [(0.3, -0.6), (-0.6, 0.3)])
 def test_worst_keeps_sign_in_either_order(values):
     changes = dict(zip(["first", "second"], values))

@@ -64,8 +64,9 @@ def step_division(quiet, stepped, step_time, step_size, window=WINDOW, agreement
 def period_change(quiet_rises, stepped_rises, step_time, agreement=1e-3):
     """Fractional change of the clock period that holds step_time, stepped against quiet.
 
-    The period starts at the last rising edge before the step, which both runs must share within
-    agreement of a period.
+    The period starts at the quiet run's last rising edge before the step. The stepped run's edge
+    nearest to it must agree within agreement of a period, and may lie just after the step when the
+    step lands on the edge itself.
     """
     quiet_rises = np.asarray(quiet_rises, dtype=float)
     stepped_rises = np.asarray(stepped_rises, dtype=float)
@@ -73,13 +74,18 @@ def period_change(quiet_rises, stepped_rises, step_time, agreement=1e-3):
         raise MeasurementError("non-finite edge times")
     if np.any(np.diff(quiet_rises) <= 0) or np.any(np.diff(stepped_rises) <= 0):
         raise MeasurementError("edge times out of order")
-    found = []
-    for rises, name in ((quiet_rises, "quiet"), (stepped_rises, "stepped")):
-        index = np.searchsorted(rises, step_time) - 1
-        if index < 0 or index + 1 >= len(rises):
-            raise MeasurementError(f"no full {name} period holds {step_time:g} s")
-        found.append((rises[index], rises[index + 1] - rises[index]))
-    (quiet_start, quiet_period), (stepped_start, stepped_period) = found
+    index = np.searchsorted(quiet_rises, step_time) - 1
+    if index < 0 or index + 1 >= len(quiet_rises):
+        raise MeasurementError(f"no full quiet period holds {step_time:g} s")
+    quiet_start = quiet_rises[index]
+    quiet_period = quiet_rises[index + 1] - quiet_start
+    if len(stepped_rises) == 0:
+        raise MeasurementError("the stepped run has no rising edge")
+    nearest = int(np.argmin(np.abs(stepped_rises - quiet_start)))
+    if nearest + 1 >= len(stepped_rises):
+        raise MeasurementError(f"no full stepped period holds {step_time:g} s")
+    stepped_start = stepped_rises[nearest]
+    stepped_period = stepped_rises[nearest + 1] - stepped_start
     if abs(stepped_start - quiet_start) > agreement * quiet_period:
         raise MeasurementError(f"the runs' edges before the step differ by {stepped_start - quiet_start:.3g} s")
     return stepped_period / quiet_period - 1
