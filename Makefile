@@ -56,9 +56,9 @@ crossings: extract
 trim-sweep: extract
 	$(PYTHON) tools/trim_sweep.py --corner tt --extracted
 
-# the trim curve plots the trim sweep's table rather than sweeping the codes a second time
+# the trim curve plots the trim sweep's results rather than sweeping the codes a second time
 curves: trim-sweep
-	$(PYTHON) tools/datasheet_curves.py --trim-from build/trim_sweep/tt/table.md
+	$(PYTHON) tools/datasheet_curves.py --trim-from build/trim_sweep/tt/sweep.json
 
 railstep-scan: extract
 	$(PYTHON) tools/railstep_scan.py --corner all --extracted

@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT))
 from kit import CORNERS, header  # noqa: E402
 from run_deck import DRAWN, cell_includes, extracted_netlist, measures, run  # noqa: E402
-from trim_sweep import read_table, steps, sweep, table  # noqa: E402
+from trim_sweep import read_sweep, steps, sweep, table  # noqa: E402
 from timebase import bench  # noqa: E402
 from timebase.run import SimulationError, frequency  # noqa: E402
 from timebase.trim import search  # noqa: E402
@@ -260,7 +260,7 @@ def supply_curve():
 
 def trim_curve():
     if TRIM_FROM:
-        freqs = read_table(TRIM_FROM)
+        freqs = read_sweep(TRIM_FROM)
         print(f"trim curve from {TRIM_FROM}")
     else:
         freqs = sweep(CORNERS["tt"], OUT / "trim", extracted=True, jobs=JOBS)
@@ -540,7 +540,7 @@ def main():
                         help="temperature needs trim")
     parser.add_argument("-j", type=int, default=JOBS, help="ngspice runs at once, one thread each")
     parser.add_argument("--trim-from", type=Path,
-                        help="table.md of tools/trim_sweep.py at tt, extracted, instead of sweeping again")
+                        help="sweep.json of tools/trim_sweep.py at tt, extracted, instead of sweeping again")
     args = parser.parse_args()
     JOBS = args.j
     TRIM_FROM = args.trim_from
