@@ -69,6 +69,32 @@ def test_ripple_deviation_against_the_quiet_period(tmp_path, capsys):
     assert found["period_dev_pct"] == pytest.approx(1.2, abs=0.02)
 
 
+def test_ripple_near_the_clock_reads_the_ripple_from_the_rail(tmp_path, capsys):
+    reference = 212e-9
+    periods = [reference] * 12 + [reference] * 40
+    periods[12 + 5] = reference * 0.985
+    time, value = from_periods(periods, first_rise=900e-9)
+    start = 900e-9 + 12 * reference - 10e-9
+    # square ripple of 50 mV at 1.025 times the clock from the start
+    ripple_period = reference / 1.025
+    phase = np.floor(np.maximum(time - start, 0) / (ripple_period / 2))
+    rail = VDD + np.where((time > start) & (phase % 2 == 0), 0.05, 0.0)
+    write_wrdata(tmp_path / "ripple_near.txt", time, {"v(clk)": value, "v(vdd)": rail})
+    assert bench.main(["ripple_near", "--dir", str(tmp_path), "--ripple-start", str(start)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["reference_period_ns"] == pytest.approx(212.0, rel=1e-4)
+    assert found["ripple_to_clock"] == pytest.approx(1.025, rel=2e-3)
+    assert found["period_dev_pct"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_ripple_near_without_ripple_on_the_rail_fails(tmp_path, capsys):
+    periods = [212e-9] * 52
+    time, value = from_periods(periods, first_rise=900e-9)
+    write_clock(tmp_path / "ripple_near.txt", time, value)
+    assert bench.main(["ripple_near", "--dir", str(tmp_path), "--ripple-start", "3e-6"]) == 1
+    assert figures(capsys.readouterr().out) == {}
+
+
 def test_enable_time_from_the_enable_crossing(tmp_path, capsys):
     periods = [300e-9] + [212e-9] * 14
     time, value = from_periods(periods, first_rise=1.2e-6)

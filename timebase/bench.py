@@ -82,6 +82,24 @@ def ripple(run_dir, ripple_start):
     figure("period_dev_pct", 100 * deviation)
 
 
+def ripple_near(run_dir, ripple_start):
+    """The ripple row's figure with the ripple near the clock, and the ratio of the ripple that ran
+    to the settled clock, read from the rail's own edges."""
+    path = run_dir / "ripple_near.txt"
+    reference, deviation = ripple_deviation(path, ripple_start)
+    wave = read_wrdata(path)
+    rail = wave["v(vdd)"]
+    rail_mid = 0.5 * (float(rail.min()) + float(rail.max()))
+    steps = wave.time[1:][(rail[:-1] < rail_mid) & (rail[1:] >= rail_mid)]
+    steps = steps[steps > ripple_start]
+    if len(steps) < 10:
+        raise MeasurementError(f"{len(steps)} ripple edges on the rail, 10 needed")
+    ripple_period = (steps[-1] - steps[0]) / (len(steps) - 1)
+    figure("reference_period_ns", reference * 1e9)
+    figure("ripple_to_clock", reference / ripple_period)
+    figure("period_dev_pct", 100 * deviation)
+
+
 def settled_edge_after(wave, clock, vdd, start):
     """First settled edge after start, or the end of the run when the clock never settles.
 
@@ -130,9 +148,9 @@ def current(run_dir, pdown_from, pdown_to):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["osc", "supply", "ripple", "enable", "powerup", "current"])
+    parser.add_argument("bench", choices=["osc", "supply", "ripple", "ripple_near", "enable", "powerup", "current"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--ripple-start", type=float, default=3.5e-6)
+    parser.add_argument("--ripple-start", type=float, default=6e-6)
     parser.add_argument("--pdown-from", type=float, default=10.6e-6)
     parser.add_argument("--pdown-to", type=float, default=11.6e-6)
     args = parser.parse_args(argv)
@@ -141,6 +159,8 @@ def main(argv=None):
     try:
         if args.bench == "ripple":
             ripple(run_dir, args.ripple_start)
+        elif args.bench == "ripple_near":
+            ripple_near(run_dir, args.ripple_start)
         elif args.bench == "current":
             current(run_dir, args.pdown_from, args.pdown_to)
         else:

@@ -22,7 +22,7 @@ from timebase.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "ripple.sp"
 OUT = ROOT / "build" / "ripple_sweep"
-RIPPLE_START = 3.5e-6
+RIPPLE_START = 6e-6
 COMPARED_MHZ = 2.9
 LIMIT_PCT = 1.5
 
