@@ -239,7 +239,7 @@ comparator.
      - gp is decoupled to VDD and gc to VSS with gate capacitors, and gu carries the larger NMOS mirror
        gates.
        On the extracted switches a 50 mV step moves I_C, I_D and I_H by at most 0.23, 0.14 and 0.14%
-       from 5 ns on, and the ripple row reads 0.42 to 1.48% at its nine points (sign-off run of
+       from 5 ns on, and the ripple row reads 0.26 to 1.25% at its nine points (sign-off run of
        2026-12-25, folded comparator).
      - Rows ic_step, id_step and ih_step of signoff/switches.toml, and the ripple row of
        signoff/timebase.toml at its nine points.
@@ -260,7 +260,7 @@ comparator.
        at the corner (the divider's tap at code 0 less a cascoded copy of the bias unit) and the rising
        one at the upper trip point.
      - Rows decision_rise and decision_fall of signoff/comparator.toml. On the drawn comparator they
-       read 11.2 to 11.7 ns and 6.6 to 11.7 ns against 4 ns, and stay open.
+       read 10.8 to 13.1 ns and 6.7 to 10.1 ns against 4 ns, and stay open.
    * - T4
      - At ff, 105 C, code 32 the falling decision takes 15.3 ns at 1.62 V and 11.0 ns at 1.98 V, and the
        rising decision 10.3 to 11.2 ns everywhere.
@@ -268,9 +268,9 @@ comparator.
      - The pair is folded into VBN sinks, and the folded stage drives a PMOS second stage whose output
        rests between two clamps referred to VSS and trips an NMOS stage.
        At ff, 105 C, code 32 the falling decision now takes 7.4 ns at 1.62 V and 7.0 ns at 1.98 V, and
-       D moves by +0.40 to +0.93 ns there (``make loop-delay``, extracted). The decisions in the loop still
-       take 7.0 to 14.7 ns against 4 ns, because Y rests about 0.2 V from the next trip.
-     - ``make loop-delay`` and the supply row of signoff/timebase.toml (0.26, 0.53 and 0.86% at tt, ss_cold and ff_hot, sign-off run of 2026-12-25).
+       D moves by +0.34 to +0.77 ns there (``make loop-delay``, extracted). The decisions in the loop still
+       take 7.0 to 14.8 ns against 4 ns, because Y rests about 0.2 V from the next trip.
+     - ``make loop-delay`` and the supply row of signoff/timebase.toml (0.25, 0.38 and 0.83% at tt, ss_cold and ff_hot, sign-off run of 2026-12-25).
    * - T5
      - The drawn comparator carries 27 fF of wiring on X and 48 fF on Y, against 2 and 3 fF estimated.
      - Adds to every decision
@@ -300,8 +300,8 @@ comparator.
        against the same deck without the step, and the tap's split was set from that reading.
        The divisions agree within 0.010 at tt and ss_cold and differ by 0.013 at ff_hot with CMP high,
        which stays on the pending list. A single step during the falling decision still moves its
-       period by up to 1.15% against the 0.5% target. That part is the comparator's own response and
-       stays open for the comparator revision.
+       period by up to 1.15% against the 0.5% target (first cut's comparator, not run again), and stays
+       open.
      - ``tests/test_railstep.py`` and ``make railstep-scan`` at three corners and both signs.
    * - T9
      - A comparator that decides in a few ns shortens every period by 15 to 25 ns and widens the
@@ -309,10 +309,16 @@ comparator.
      - Would move freq_midcode at the crossings out of its window
      - On the drawn blocks the folded comparator's D at tt is about 2 ns shorter than the first cut's
        and about 11 ns shorter at ff_hot. C_T is 1.43 pF, set from the schematic. Centring it on the
-       extracted spread (about 1.34 pF) would push the ripple row at ss_cold past its limit, so two
-       crossings stay under 3.5 MHz and are listed.
+       extracted spread (about 1.34 pF) would move the clock, and with it the ripple near the clock,
+       still missed at ss_cold, so two crossings stay under 3.5 MHz and are listed.
      - ``make crossings`` with each crossing's supply change: 3.432 to 5.965 MHz, supply change -0.70 to
        +1.04% (design notes, "Crossings").
+   * - T10
+     - Ripple within 2.5% of the clock locked the clock to it (2.22% at ss_cold), between the ripple
+       row's three frequencies.
+     - Blocks ripple
+     - Low clamp drawn from XM; tap split 47 / 41 fF. ss_cold stays open.
+     - Row ripple_near_clock, signoff/timebase.toml.
 
 Review runs
 -----------

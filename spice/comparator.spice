@@ -68,10 +68,11 @@ XMRC2 VCL VCL VREF VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.5
 XMR3 VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * low clamp
-* Y rests about 0.2 V under the trip while X's surplus flows into it. At ss, -40 C,
-* 1.62 V X rests below Y's trip, and near the trip the clamp then also conducts from
-* Y back into X, which slows the falling decision there.
-XMCL X VCL Y VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Y rests under the trip while X's surplus flows into it, drawn from the mirror's
+* cascode source rather than from X. At ss, -40 C, 1.62 V X sits within 40 mV of Y
+* near the trip, and a clamp from X itself then joined X to Y in triode, which made
+* the decisions there follow VDD; XM stays 0.5 V or more above Y at every corner.
+XMCL XM VCL Y VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * high clamp
 * a diode from Y into the fold node, on about 0.2 V over the trip

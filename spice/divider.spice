@@ -64,11 +64,12 @@ XMI5p TRIMB5 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.2
 
 * tap balance
 * Both halves are MIM, so the fast division of a rail step follows the capacitor corner. The
-* comparator's input and the I_H cascode add their own share, so the split is set from the rail-step
-* scan of the running oscillator rather than from a count of plates. VTH reads 0.399 to 0.409 at tt
-* and ss_cold against RAMP's 0.395 to 0.414.
-XCVU VTH VDD sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
-XCVD VTH VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31
+* comparator's input and the I_H cascode add their own share, so the split is set in the running
+* oscillator: with 47 and 41 fF the ripple near the clock gave its lowest deviation at ss_cold of the
+* four splits tried. With 51 and 37 fF VTH took 0.46 of a rail step within 1 ns against RAMP's 0.40,
+* inside the comparator's decision.
+XCVU VTH VDD sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87
+XCVD VTH VSS sky130_fd_pr__cap_mim_m3_1 w=4.51 l=4.51
 
 * estimated wire load
 Cw_vth VTH VSS 3f

@@ -78,7 +78,9 @@ def main():
         steps = {}
         for point, edge, sign, future in step_jobs:
             found = future.result()
-            name = f"delay_{edge}_ns"
+            # read at CMP: the switches' reversal current also carries the step's displacement current
+            # through RAMP's forcing resistor, which reads as a reversal when the step lands near one
+            name = f"cmp_{edge}_ns"
             if name in found and name in results[point]:
                 change = found[name] - results[point][name]
                 key = (point, edge)
@@ -118,8 +120,9 @@ def main():
                      f"{figure(found, 'pair_vsd_upper_v', 3)} | {figure(found, 'pair_vsd_lower_v', 3)} | "
                      f"{figure(found, 'fold_lower_v', 3)} | {step(point, 'rise')} | {step(point, 'fall')} | "
                      f"{current} |")
-    lines += ["", "Rise and fall step: the largest change of that decision's delay when a 50 mV, 1 ns "
-              "rail step of either sign starts at the RAMP-VTH crossing, the ramp taking 0.4 of it."]
+    lines += ["", "Rise and fall step: the largest change of that decision's delay, read at CMP's half-supply "
+              "crossing, when a 50 mV, 1 ns rail step of either sign starts at the RAMP-VTH crossing, the ramp "
+              "taking 0.4 of it."]
     text = "\n".join(lines) + "\n"
     (out / "table.md").write_text(text)
     print(text)

@@ -54,8 +54,19 @@ def run_line(folder, config):
     report_path = Path(folder) / "report.json"
     report = json.loads(report_path.read_text())
     day = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).date()
-    return (f"`signoff run {config}` (signoff {report['version']}) on {day}, "
+    line = (f"`signoff run {config}` (signoff {report['version']}) on {day}, "
             f"verdict SIGNOFF {report['verdict']}")
+    if report["verdict"] == "FAIL":
+        # a failed item that was put on the pending list after the run is named as such
+        name = report["name"]
+        keys = {row.split()[0] for row in (ROOT / "signoff" / "pending").read_text().splitlines() if row.strip()}
+        failed = [(check, item["name"]) for check, data in report["checks"].items()
+                  for item in data.get("items", []) if item.get("status") == "fail"]
+        listed = [item for check, item in failed if f"{name}:{check}:{item}" in keys]
+        if failed and len(listed) == len(failed):
+            line += (f"; its failed {'items' if len(listed) > 1 else 'item'} ({', '.join(listed)}) "
+                     "went on signoff/pending after the run, which makes the same figures SIGNOFF OPEN")
+    return line
 
 
 def spec_table(folder):
