@@ -65,7 +65,11 @@ def supply(run_dir):
 
 def ripple_deviation(path, ripple_start):
     """Reference period before the ripple, and the peak deviation from it over 40 cycles."""
-    wave = read_wrdata(path)
+    return wave_ripple_deviation(read_wrdata(path), ripple_start)
+
+
+def wave_ripple_deviation(wave, ripple_start):
+    """ripple_deviation on a waveform already read."""
     vdd = float(np.mean(wave["v(vdd)"]))
     clock = wave["v(clk)"]
     rising, _ = edges(wave.time, clock, vdd)
@@ -85,9 +89,8 @@ def ripple(run_dir, ripple_start):
 def ripple_near(run_dir, ripple_start):
     """The ripple row's figure with the ripple near the clock, and the ratio of the ripple that ran
     to the settled clock, read from the rail's own edges."""
-    path = run_dir / "ripple_near.txt"
-    reference, deviation = ripple_deviation(path, ripple_start)
-    wave = read_wrdata(path)
+    wave = read_wrdata(run_dir / "ripple_near.txt")
+    reference, deviation = wave_ripple_deviation(wave, ripple_start)
     rail = wave["v(vdd)"]
     rail_mid = 0.5 * (float(rail.min()) + float(rail.max()))
     steps = wave.time[1:][(rail[:-1] < rail_mid) & (rail[1:] >= rail_mid)]
