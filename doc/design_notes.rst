@@ -186,6 +186,31 @@ Tap division read from a held state
    1.23% (ss_cold, 9.7 MHz), still met (two sign-off runs of signoff/timebase.toml, the first with the
    plates swapped only).
 
+String capacitance pulled the tap under its division
+   The tap's split was set against the division that VTH reaches within a nanosecond and after its
+   R_TH C_VTH settling, and a differenced run that reads VTH over the whole 40 ns after a step showed a
+   third term (diagnostic runs of the oscillator deck, not kept in the project, 2026-12-25, ss_cold,
+   code 32, comparator and switches extracted, divider schematic). VTH took 0.42 of a 50 mV, 1 ns rail step at 0.5 ns, fell to 0.375 at 8 to 12 ns
+   and was back at 0.39 only after 40 ns, while RAMP held 0.397 (CMP high). Inside the string t6 took
+   0.54 of the step at 0.5 ns and 0.78, its division, only after about 20 ns. The string is an RC line
+   of some 260 kohm with about 170 fF of resistor body capacitance to the substrate, plus the channel of
+   each closed trim switch to its gate (about 40 fF for XMT5, gate at VSS). With all of it on VSS the tap lags
+   its division by 1.3 to 1.6 mV for tens of nanoseconds, which covers the comparator's decisions.
+
+   The top leg now sits in an n-well tied to VDD, so its body capacitance follows VDD, and the bottom
+   leg stays on the substrate. With the old split VTH then took 0.485 at 0.5 ns and fell monotonically
+   to 0.40, so the plates were re-split to 35 fF to VDD and 53 fF to VSS (XCVU 4.18 um, XCVD 5.15 um,
+   the same C_VTH). VTH then holds 0.392 to 0.401 from 0.5 to 40 ns at ss_cold in both CMP phases, and
+   RAMP minus VTH stays within 0.23 mV for 50 mV while CMP is high. While CMP is low it reads 0.58 to
+   0.82 mV, because RAMP's own share is 0.41 in that phase. At tt the gap is 0.20 to 0.44 mV (high) and
+   0.76 to 0.94 mV (low), at ff_hot 0.24 to 0.55 and 0.50 to 0.91 mV.
+
+   The closed switches' channels move with the code. At ss_cold VTH rises from 0.391 to 0.403 within
+   5 ns at code 0 (every switch open) and from 0.387 to 0.394 at code 63, and at tt, code 41 it dips
+   from 0.393 to 0.378 at 8 ns. Bottom switches of W=32 flatten code 0 but put a hump of 0.011 at
+   code 32, and at W=24 the ripple near the clock read 1.62% at ss_cold and 0.975 f0 (entry "Ripple
+   near the clock pulled the clock into lock"), so they stay at W=16.
+
 Layout
 ------
 
@@ -562,9 +587,9 @@ Low clamp joined X to Y at ss, -40 C, 1.62 V
    after a 1 mV step is 2.9% at ss_cold (44% before) and the first stage's 39.5% (94%).
 
 Loop-delay table with the low clamp on XM
-   The drawn comparator with the clamp's drain on XM, and the switches, both extracted, with the tap
-   split of the entry "Ripple near the clock pulled the clock into lock" (``make loop-delay``). The
-   rail-step columns are read at CMP (entry below) and stay within 0.86 ns at every corner. D still
+   The drawn comparator with the clamp's drain on XM, and the switches, both extracted, with the
+   string's top leg on VDD and the tap split of 35 / 53 fF (entry under Divider, ``make loop-delay``).
+   The rail-step columns are read at CMP (entry below) and stay within 0.81 ns at every corner. D still
    moves by -2.2 to -2.6 ns over 1.62 to 1.98 V at ss_cold and by up to -1.8 ns at tt (pending), but the
    lever near 1.62 V at ss_cold is gone.
 
@@ -574,31 +599,31 @@ Loop-delay table with the low clamp on XM
 
       | Corner | Slope (V/us) | Code | Supply (V) | Rise (ns) | Fall (ns) | D (ns) | D change (ns) | Pair VSD upper (V) | Pair VSD lower (V) | Fold node lower (V) | Rise step (ns) | Fall step (ns) | Comparator (uA) |
       |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-      | tt | 2.0 | 0 | 1.62 | 11.44 | 9.14 | 41.16 |  | 0.745 | 0.674 | 0.171 | -0.60 | -0.53 | 46.6 |
-      | tt | 2.0 | 0 | 1.98 | 11.35 | 8.33 | 39.36 | -1.81 | 0.879 | 0.628 | 0.175 | -0.57 | -0.48 | 45.2 |
-      | tt | 2.0 | 32 | 1.62 | 11.49 | 9.02 | 41.04 |  | 0.745 | 0.696 | 0.171 | -0.46 | -0.53 | 46.8 |
-      | tt | 2.0 | 32 | 1.98 | 11.44 | 8.31 | 39.52 | -1.52 | 0.879 | 0.697 | 0.174 | -0.50 | -0.18 | 45.9 |
+      | tt | 2.0 | 0 | 1.62 | 11.44 | 9.14 | 41.16 |  | 0.745 | 0.674 | 0.171 | -0.56 | -0.53 | 46.6 |
+      | tt | 2.0 | 0 | 1.98 | 11.35 | 8.33 | 39.36 | -1.81 | 0.879 | 0.628 | 0.175 | -0.56 | -0.43 | 45.2 |
+      | tt | 2.0 | 32 | 1.62 | 11.49 | 9.02 | 41.04 |  | 0.745 | 0.696 | 0.171 | -0.44 | +0.40 | 46.8 |
+      | tt | 2.0 | 32 | 1.98 | 11.44 | 8.31 | 39.52 | -1.52 | 0.879 | 0.697 | 0.174 | -0.45 | -0.33 | 45.9 |
       | tt | 1.2 | 0 | 1.62 | 12.50 | 10.33 | 45.66 |  | 0.745 | 0.589 | 0.172 |  |  | 45.6 |
       | tt | 1.2 | 0 | 1.98 | 12.90 | 9.32 | 44.44 | -1.22 | 0.879 | 0.624 | 0.175 |  |  | 44.9 |
       | tt | 1.2 | 32 | 1.62 | 12.52 | 10.22 | 45.47 |  | 0.745 | 0.639 | 0.172 |  |  | 46.1 |
       | tt | 1.2 | 32 | 1.98 | 12.87 | 9.33 | 44.40 | -1.07 | 0.879 | 0.695 | 0.175 |  |  | 45.6 |
-      | ss_cold | 2.0 | 0 | 1.62 | 13.79 | 10.36 | 48.30 |  | 0.996 | 0.994 | 0.137 | -0.77 | -0.47 | 34.9 |
-      | ss_cold | 2.0 | 0 | 1.98 | 13.26 | 9.59 | 45.71 | -2.59 | 1.131 | 0.931 | 0.141 | -0.86 | -0.42 | 33.9 |
-      | ss_cold | 2.0 | 32 | 1.62 | 13.73 | 10.32 | 48.10 |  | 0.995 | 0.994 | 0.137 | -0.66 | -0.40 | 34.9 |
-      | ss_cold | 2.0 | 32 | 1.98 | 13.21 | 9.58 | 45.58 | -2.52 | 1.131 | 0.986 | 0.141 | -0.49 | -0.59 | 34.3 |
+      | ss_cold | 2.0 | 0 | 1.62 | 13.79 | 10.36 | 48.30 |  | 0.996 | 0.994 | 0.137 | -0.70 | +0.61 | 34.9 |
+      | ss_cold | 2.0 | 0 | 1.98 | 13.26 | 9.59 | 45.71 | -2.59 | 1.131 | 0.931 | 0.141 | -0.81 | -0.48 | 33.9 |
+      | ss_cold | 2.0 | 32 | 1.62 | 13.73 | 10.32 | 48.10 |  | 0.995 | 0.994 | 0.137 | -0.47 | +0.15 | 34.9 |
+      | ss_cold | 2.0 | 32 | 1.98 | 13.21 | 9.58 | 45.58 | -2.52 | 1.131 | 0.986 | 0.141 | -0.39 | -0.34 | 34.3 |
       | ss_cold | 1.2 | 0 | 1.62 | 14.83 | 11.73 | 53.13 |  | 0.996 | 0.995 | 0.138 |  |  | 34.7 |
       | ss_cold | 1.2 | 0 | 1.98 | 14.36 | 10.99 | 50.69 | -2.44 | 1.131 | 0.926 | 0.141 |  |  | 33.6 |
       | ss_cold | 1.2 | 32 | 1.62 | 14.79 | 11.72 | 53.01 |  | 0.995 | 0.995 | 0.138 |  |  | 34.7 |
       | ss_cold | 1.2 | 32 | 1.98 | 14.45 | 10.97 | 50.83 | -2.17 | 1.131 | 0.983 | 0.141 |  |  | 34.0 |
-      | ff_hot | 2.0 | 0 | 1.62 | 10.42 | 7.39 | 35.62 |  | 0.488 | 0.202 | 0.218 | -0.36 | -0.36 | 61.5 |
-      | ff_hot | 2.0 | 0 | 1.98 | 10.94 | 7.04 | 35.95 | +0.34 | 0.618 | 0.312 | 0.220 | -0.30 | -0.65 | 62.0 |
-      | ff_hot | 2.0 | 32 | 1.62 | 10.36 | 7.41 | 35.55 |  | 0.487 | 0.280 | 0.217 | -0.62 | -0.24 | 62.7 |
-      | ff_hot | 2.0 | 32 | 1.98 | 10.94 | 7.06 | 36.00 | +0.45 | 0.617 | 0.396 | 0.220 | -0.71 | -0.22 | 63.2 |
+      | ff_hot | 2.0 | 0 | 1.62 | 10.42 | 7.39 | 35.62 |  | 0.488 | 0.202 | 0.218 | -0.35 | -0.21 | 61.5 |
+      | ff_hot | 2.0 | 0 | 1.98 | 10.94 | 7.04 | 35.95 | +0.34 | 0.618 | 0.312 | 0.220 | -0.32 | -0.48 | 62.0 |
+      | ff_hot | 2.0 | 32 | 1.62 | 10.36 | 7.41 | 35.55 |  | 0.487 | 0.280 | 0.217 | +0.69 | +0.36 | 62.7 |
+      | ff_hot | 2.0 | 32 | 1.98 | 10.94 | 7.06 | 36.00 | +0.45 | 0.617 | 0.396 | 0.220 | +0.80 | -0.22 | 63.2 |
       | ff_hot | 1.2 | 0 | 1.62 | 12.19 | 7.90 | 40.18 |  | 0.488 | 0.192 | 0.218 |  |  | 61.1 |
       | ff_hot | 1.2 | 0 | 1.98 | 13.01 | 7.41 | 40.85 | +0.67 | 0.618 | 0.308 | 0.221 |  |  | 61.6 |
       | ff_hot | 1.2 | 32 | 1.62 | 12.16 | 7.94 | 40.20 |  | 0.487 | 0.273 | 0.218 |  |  | 62.3 |
       | ff_hot | 1.2 | 32 | 1.98 | 13.04 | 7.44 | 40.97 | +0.77 | 0.617 | 0.393 | 0.221 |  |  | 62.8 |
-      | ss:105:1.62:nom | 2.0 | 0 | 1.62 | 11.89 | 9.35 | 42.47 |  | 0.659 | 0.591 | 0.233 | -0.27 | -0.40 | 56.4 |
+      | ss:105:1.62:nom | 2.0 | 0 | 1.62 | 11.89 | 9.35 | 42.47 |  | 0.659 | 0.591 | 0.233 | -0.26 | -0.41 | 56.4 |
 
       Rise and fall step: the largest change of that decision's delay, read at CMP's half-supply crossing, when a 50 mV, 1 ns rail step of either sign starts at the RAMP-VTH crossing, the ramp taking 0.4 of it.
 
@@ -881,6 +906,50 @@ Rail-step scan
       Worst single step: +1.06% for -50 mV 8 ns before the falling decision (target at most 0.5%, missed)
       Widest RAMP - VTH division: +0.013 at -50 mV, CMP high (target within 0.01, missed)
 
+Rail-step scan with the string's top leg on VDD
+   The same scan on the drawn comparator with its low clamp on XM and the switches, both extracted, with
+   the divider's top leg on VDD and the tap split at 35 / 53 fF (``make railstep-scan``, 2026-12-25).
+   While CMP is high VTH now takes RAMP's share within 0.001 at ss_cold, 0.006 at tt and 0.009 at
+   ff_hot. While CMP is low RAMP's own share is 0.014 to 0.018 higher, which misses the 0.01 target, and
+   the tap is not split to the middle of the two phases, because raising VTH's share by 0.007 raised
+   the ripple near the clock at ss_cold from 1.27 to 1.48% (entry "Ripple near the clock pulled the
+   clock into lock"). The worst single step is still one inside the falling decision: -1.15% at
+   ss_cold, -0.92% at tt and -0.73% at ff_hot, 4 to 6 ns before CMP falls, against the 0.5% target.
+   A step 20 ns or more before a decision, or in the middle of a phase, moves its period by at most
+   0.39% at ss_cold, 0.22% at tt and 0.13% at ff_hot.
+
+    ::
+
+      Rail-step scan at ss_cold, drawn blocks extracted, settled from 4 us, 2026-12-25 (generated by tools/railstep_scan.py)
+
+      Period change against the quiet run, step before the CMP edge
+
+      | Step before edge (ns) | Falling, +50 mV (%) | Falling, -50 mV (%) | Rising, +50 mV (%) | Rising, -50 mV (%) |
+      |---|---|---|---|---|
+      | 60 | -0.27 | +0.37 | -0.23 | +0.23 |
+      | 40 | -0.19 | +0.31 | -0.24 | +0.23 |
+      | 30 | -0.16 | +0.31 | -0.25 | +0.25 |
+      | 20 | -0.19 | +0.34 | -0.35 | +0.29 |
+      | 16 | -0.33 | +0.44 | -0.37 | +0.13 |
+      | 12 | -0.62 | +0.59 | +0.18 | -0.37 |
+      | 8 | -1.02 | +0.83 | +0.27 | -0.11 |
+      | 6 | -1.15 | +0.94 | +0.11 | -0.00 |
+      | 4 | -1.00 | +0.97 | +0.02 | +0.05 |
+      | 2 | -0.51 | +0.67 | -0.06 | +0.07 |
+      | 0 | -0.36 | +0.34 | +0.00 | +0.01 |
+
+      Step in the middle of each CMP phase
+
+      | Phase | Step (mV) | From nearest edge (ns) | Period change (%) | RAMP division | VTH division | RAMP - VTH |
+      |---|---|---|---|---|---|---|
+      | CMP high | +50 | 68 | -0.27 | 0.397 | 0.396 | +0.001 |
+      | CMP high | -50 | 68 | +0.39 | 0.397 | 0.397 | -0.000 |
+      | CMP low | +50 | 67 | -0.24 | 0.413 | 0.398 | +0.014 |
+      | CMP low | -50 | 67 | +0.23 | 0.413 | 0.399 | +0.014 |
+
+      Worst single step: -1.15% for +50 mV 6 ns before the falling decision (target at most 0.5%, missed)
+      Widest RAMP - VTH division: +0.014 at +50 mV, CMP low (target within 0.01, missed)
+
 Supply budget
    These terms were measured with the first cut's comparator, before the folded one. The terms of the
    supply change from 1.62 to 1.98 V, in percent of the code-63 period (about 145,
@@ -960,7 +1029,7 @@ C_T held at 1.43 pF by the ripple row
 
 Trim sweep
    On the folded comparator with its low clamp on XM and the decoupled switches, both extracted, with
-   C_T at 1.43 pF and the tap split at 47 / 41 fF (``make trim-sweep``).
+   C_T at 1.43 pF, the divider's top leg on VDD and the tap split at 35 / 53 fF (``make trim-sweep``).
 
     ::
 
@@ -968,72 +1037,72 @@ Trim sweep
 
       | Code | Frequency (MHz) | Step (%) |
       |---|---|---|
-      | 0 | 3.4751 |  |
-      | 1 | 3.5001 | 0.72 |
-      | 2 | 3.5262 | 0.75 |
-      | 3 | 3.5517 | 0.72 |
+      | 0 | 3.4753 |  |
+      | 1 | 3.5002 | 0.72 |
+      | 2 | 3.5260 | 0.74 |
+      | 3 | 3.5516 | 0.72 |
       | 4 | 3.5801 | 0.80 |
-      | 5 | 3.6064 | 0.73 |
-      | 6 | 3.6342 | 0.77 |
-      | 7 | 3.6614 | 0.75 |
-      | 8 | 3.6927 | 0.85 |
+      | 5 | 3.6062 | 0.73 |
+      | 6 | 3.6342 | 0.78 |
+      | 7 | 3.6615 | 0.75 |
+      | 8 | 3.6926 | 0.85 |
       | 9 | 3.7210 | 0.77 |
       | 10 | 3.7507 | 0.80 |
       | 11 | 3.7797 | 0.77 |
-      | 12 | 3.8117 | 0.84 |
-      | 13 | 3.8419 | 0.79 |
-      | 14 | 3.8736 | 0.83 |
+      | 12 | 3.8118 | 0.85 |
+      | 13 | 3.8420 | 0.79 |
+      | 14 | 3.8737 | 0.82 |
       | 15 | 3.9042 | 0.79 |
-      | 16 | 3.9413 | 0.95 |
-      | 17 | 3.9732 | 0.81 |
-      | 18 | 4.0075 | 0.86 |
+      | 16 | 3.9411 | 0.95 |
+      | 17 | 3.9731 | 0.81 |
+      | 18 | 4.0074 | 0.86 |
       | 19 | 4.0408 | 0.83 |
-      | 20 | 4.0774 | 0.90 |
-      | 21 | 4.1117 | 0.84 |
-      | 22 | 4.1483 | 0.89 |
-      | 23 | 4.1837 | 0.85 |
-      | 24 | 4.2245 | 0.97 |
-      | 25 | 4.2614 | 0.87 |
-      | 26 | 4.3010 | 0.93 |
+      | 20 | 4.0773 | 0.90 |
+      | 21 | 4.1119 | 0.85 |
+      | 22 | 4.1480 | 0.88 |
+      | 23 | 4.1835 | 0.85 |
+      | 24 | 4.2246 | 0.98 |
+      | 25 | 4.2610 | 0.86 |
+      | 26 | 4.3009 | 0.93 |
       | 27 | 4.3393 | 0.89 |
       | 28 | 4.3815 | 0.97 |
-      | 29 | 4.4210 | 0.90 |
-      | 30 | 4.4639 | 0.97 |
-      | 31 | 4.5046 | 0.91 |
-      | 32 | 4.5537 | 1.09 |
-      | 33 | 4.5969 | 0.95 |
-      | 34 | 4.6428 | 1.00 |
-      | 35 | 4.6876 | 0.97 |
-      | 36 | 4.7367 | 1.05 |
-      | 37 | 4.7838 | 0.99 |
-      | 38 | 4.8329 | 1.03 |
-      | 39 | 4.8808 | 0.99 |
-      | 40 | 4.9371 | 1.15 |
-      | 41 | 4.9870 | 1.01 |
-      | 42 | 5.0420 | 1.10 |
+      | 29 | 4.4211 | 0.91 |
+      | 30 | 4.4637 | 0.96 |
+      | 31 | 4.5044 | 0.91 |
+      | 32 | 4.5532 | 1.09 |
+      | 33 | 4.5970 | 0.96 |
+      | 34 | 4.6430 | 1.00 |
+      | 35 | 4.6877 | 0.96 |
+      | 36 | 4.7370 | 1.05 |
+      | 37 | 4.7837 | 0.99 |
+      | 38 | 4.8327 | 1.02 |
+      | 39 | 4.8813 | 1.01 |
+      | 40 | 4.9368 | 1.14 |
+      | 41 | 4.9876 | 1.03 |
+      | 42 | 5.0419 | 1.09 |
       | 43 | 5.0950 | 1.05 |
       | 44 | 5.1531 | 1.14 |
-      | 45 | 5.2085 | 1.08 |
-      | 46 | 5.2677 | 1.14 |
-      | 47 | 5.3250 | 1.09 |
-      | 48 | 5.3931 | 1.28 |
+      | 45 | 5.2086 | 1.08 |
+      | 46 | 5.2676 | 1.13 |
+      | 47 | 5.3245 | 1.08 |
+      | 48 | 5.3929 | 1.28 |
       | 49 | 5.4533 | 1.12 |
-      | 50 | 5.5187 | 1.20 |
-      | 51 | 5.5821 | 1.15 |
-      | 52 | 5.6520 | 1.25 |
+      | 50 | 5.5184 | 1.19 |
+      | 51 | 5.5824 | 1.16 |
+      | 52 | 5.6522 | 1.25 |
       | 53 | 5.7192 | 1.19 |
-      | 54 | 5.7899 | 1.24 |
-      | 55 | 5.8588 | 1.19 |
-      | 56 | 5.9400 | 1.39 |
-      | 57 | 6.0128 | 1.22 |
-      | 58 | 6.0930 | 1.33 |
-      | 59 | 6.1698 | 1.26 |
-      | 60 | 6.2561 | 1.40 |
-      | 61 | 6.3377 | 1.30 |
-      | 62 | 6.4246 | 1.37 |
-      | 63 | 6.5111 | 1.35 |
+      | 54 | 5.7894 | 1.23 |
+      | 55 | 5.8585 | 1.19 |
+      | 56 | 5.9395 | 1.38 |
+      | 57 | 6.0131 | 1.24 |
+      | 58 | 6.0924 | 1.32 |
+      | 59 | 6.1702 | 1.28 |
+      | 60 | 6.2558 | 1.39 |
+      | 61 | 6.3382 | 1.32 |
+      | 62 | 6.4256 | 1.38 |
+      | 63 | 6.5099 | 1.31 |
 
-      Step: least 0.72%, mean 1.00%, greatest 1.40%
+      Step: least 0.72%, mean 1.00%, greatest 1.39%
 
 Ripple concentrated at the falling decision
    With the cascoded bias the rail-step error of RAMP minus VTH fell from 4.8 mV to 0.6 mV at tt, yet
@@ -1109,8 +1178,33 @@ Ripple near the clock pulled the clock into lock
    plates lock more readily. The adopted split holds tt and ff_hot but leaves ss_cold at 0.975 f0 over
    1.5% (pending); the sign-off run of 2026-12-25 gives the same six figures. This is the first attempt
    on the row. With it the ripple row at ss_cold reads 0.33, 0.80 and 1.25% at 0.73, 2.9 and
-   9.7 MHz. What remains at ss_cold is the decisions' own length: a perturbation of a few millivolts
-   inside a 9 to 13 ns decision moves its end by a nanosecond or more.
+   9.7 MHz. We then took what remained at ss_cold to be the decisions' own length, a perturbation of a
+   few millivolts inside a 9 to 13 ns decision moving its end by a nanosecond or more.
+
+   The second attempt read RAMP and VTH over the 40 ns after a single step, differenced against the
+   same deck without it, and found the tap lagging its division by 1.3 to 1.6 mV from 5 to 40 ns, the
+   string's own capacitance (entry under Divider). With the top leg in an n-well on VDD and the split
+   re-set on that reading, the split was moved in steps of 1.2 fF around it (runs of
+   ``benches/ripple_near.sp``, comparator and switches extracted, 2026-12-25, peak deviation in %):
+
+    ::
+
+      | XCVU / XCVD (fF), top leg on VDD | ss_cold 0.975 | ss_cold 1.025 | tt 0.975 | tt 1.025 | ff_hot 0.975 | ff_hot 1.025 |
+      |---|---|---|---|---|---|---|
+      | 35.0 / 53.0 (adopted) | 1.16 | 1.27 | 1.36 | 1.15 | 1.04 | 0.96 |
+      | 36.2 / 51.8 | 1.41 | 1.48 | 1.27 | 1.22 | 1.15 | 0.99 |
+      | 37.4 / 50.6 | 1.76 | | 1.32 | | | |
+      | 33.8 / 54.2 | 1.42 | 1.12 | 1.23 | 1.07 | 0.95 | 0.90 |
+      | 32.6 / 55.4 | 1.31 | 1.05 | | | | |
+      | 35.0 / 53.0, bottom switches W=24 | 1.62 | 1.42 | 1.30 | 1.18 | 1.12 | 0.94 |
+
+   The adopted split is the one set from the division reading, and of the splits run at all six
+   points it has the lowest worst figure (1.36% against 1.42% and more). At tt and code 41 it reads
+   1.31 and 1.26%. The figures still scatter by 0.2 to 0.3% between neighbouring splits, because a run
+   either locks or slips. What is left is the comparator's answer to a step at the crossing, which
+   moves a decision by up to 0.81 ns and the period by twice that (loop-delay table). The sign-off run
+   of 2026-12-25 gives the adopted split's six figures again, and the ripple row's nine points now read
+   0.21 to 0.93% (0.32, 0.67 and 0.93% at ss_cold).
 
 Drift split does not close at 105 C
    At tt, 1.8 V, code 33 (``make curves``), the parts of the period change from 27 C, each from its block
@@ -1122,7 +1216,9 @@ Drift split does not close at 105 C
    toggle at the clock rate than on a lone ramp.
    With the folded comparator (``tools/datasheet_curves.py``, tt, 1.8 V, code 41, 2026-12-25) the parts
    add up to the simulated change within 0.20% of the period at every temperature, and D now shortens
-   the period by 0.61% at 105 C rather than lengthening it.
+   the period by 0.61% at 105 C rather than lengthening it. With the low clamp on XM and the divider's
+   top leg on VDD (same script and day, a later run) they add up within 0.33%, and D shortens the
+   period by 0.72% at 105 C.
 
 Enable
 ------
@@ -1233,3 +1329,18 @@ Model's rail-step window sits nearer the decision
       step 6 ns before                        +0.83            +2.41      +0.06                 +2.96
       step 4 ns before                        -0.25            +2.95      -0.52                 -0.44
       step 2 ns before                        -0.40            -0.35      -0.60                 -0.53
+
+Tap share read at a forced tap
+   The fit took VTH's fast share of a rail step from the charge that a 1 ns step pushes into the tap
+   within 3 ns while a source holds it. With the divider's top leg on VDD that read 0.29 to 0.34,
+   because the string's own capacitance reaches the tap through the resistors over some 10 ns, while
+   the running oscillator's tap holds 0.39 to 0.40 (entry under Divider). The model's ripple sweep
+   then put 11 to 17 of its 61 frequencies over 1.5% at each corner, and gave 1.14% at 2.9 MHz at tt
+   against the transistors' 0.76% (``make ripple-sweep``, 2026-12-25). The fit now reads the share
+   from two more copies whose tap is left open, averaged 1.5 to 7.5 ns after the middle of the
+   step's edge, and solves the model's one-pole tap for the fast share that gives the same average
+   (``timebase.model.fast_share``). The bench's trim pins also had to go through 1 k to the
+   stepped rail, as in the oscillator benches, because a closed bottom switch's channel follows its
+   gate. On fixed trim sources the open tap read 0.33 at 3 ns against 0.37 with the pins on the rail.
+   The sweep then stays under 1.5% at every frequency and corner (0.92% at most), and reads 0.43% at
+   2.9 MHz at tt.

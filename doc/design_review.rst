@@ -309,15 +309,15 @@ comparator.
      - Would move freq_midcode at the crossings out of its window
      - On the drawn blocks the folded comparator's D at tt is about 2 ns shorter than the first cut's
        and about 11 ns shorter at ff_hot. C_T is 1.43 pF, set from the schematic. Centring it on the
-       extracted spread (about 1.34 pF) would move the clock, and with it the ripple near the clock,
-       still missed at ss_cold, so two crossings stay under 3.5 MHz and are listed.
+       extracted spread (about 1.34 pF) would shorten the period by 6% and raise every ripple figure
+       in proportion, so two crossings stay under 3.5 MHz and are listed.
      - ``make crossings`` with each crossing's supply change: 3.432 to 5.965 MHz, supply change -0.70 to
        +1.04% (design notes, "Crossings").
    * - T10
-     - Ripple within 2.5% of the clock locked the clock to it (2.22% at ss_cold), between the ripple
-       row's three frequencies.
+     - Ripple within 2.5% of the clock locked the clock to it (2.22% at ss_cold).
      - Blocks ripple
-     - Low clamp drawn from XM; tap split 47 / 41 fF. ss_cold stays open.
+     - Low clamp drawn from XM. The string's top leg sits in an n-well on VDD, and the tap split is
+       35 / 53 fF.
      - Row ripple_near_clock, signoff/timebase.toml.
 
 Review runs

@@ -6,14 +6,17 @@
 * Lengths from R = 525 + 471 l ohm for w = 0.69 (head included), tt 27 C.
 
 * top leg, TRIM0 beside VDD
-XRT0 VDD t1 VSS sky130_fd_pr__res_high_po w=0.69 l=2.89
-XRT1 t1 t2 VSS sky130_fd_pr__res_high_po w=0.69 l=6.89
-XRT2 t2 t3 VSS sky130_fd_pr__res_high_po w=0.69 l=14.90
-XRT3 t3 t4 VSS sky130_fd_pr__res_high_po w=0.69 l=30.92
-XRT4 t4 t5 VSS sky130_fd_pr__res_high_po w=0.69 l=62.96
-XRT5 t5 t6 VSS sky130_fd_pr__res_high_po w=0.69 l=127.0
-XRTa t6 t7 VSS sky130_fd_pr__res_high_po w=0.69 l=103.7
-XRTb t7 VTH VSS sky130_fd_pr__res_high_po w=0.69 l=103.7
+* The top leg sits in an n-well tied to VDD, so its body capacitance goes to VDD. Over the
+* substrate the whole string's capacitance went to VSS, and a rail step then pulled VTH 2.5% of
+* the step under its division for 5 to 40 ns, inside the comparator's decisions.
+XRT0 VDD t1 VDD sky130_fd_pr__res_high_po w=0.69 l=2.89
+XRT1 t1 t2 VDD sky130_fd_pr__res_high_po w=0.69 l=6.89
+XRT2 t2 t3 VDD sky130_fd_pr__res_high_po w=0.69 l=14.90
+XRT3 t3 t4 VDD sky130_fd_pr__res_high_po w=0.69 l=30.92
+XRT4 t4 t5 VDD sky130_fd_pr__res_high_po w=0.69 l=62.96
+XRT5 t5 t6 VDD sky130_fd_pr__res_high_po w=0.69 l=127.0
+XRTa t6 t7 VDD sky130_fd_pr__res_high_po w=0.69 l=103.7
+XRTb t7 VTH VDD sky130_fd_pr__res_high_po w=0.69 l=103.7
 
 * top trim switches
 * W=32 L=0.15: about 75 ohm at ss -40 C. At W=8 their on-resistance moved R_TH at code 32
@@ -63,13 +66,11 @@ XMI5n TRIMB5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.1
 XMI5p TRIMB5 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * tap balance
-* Both halves are MIM, so the fast division of a rail step follows the capacitor corner. The
-* comparator's input and the I_H cascode add their own share, so the split is set in the running
-* oscillator: with 47 and 41 fF the ripple near the clock gave its lowest deviation at ss_cold of the
-* four splits tried. With 51 and 37 fF VTH took 0.46 of a rail step within 1 ns against RAMP's 0.40,
-* inside the comparator's decision.
-XCVU VTH VDD sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87
-XCVD VTH VSS sky130_fd_pr__cap_mim_m3_1 w=4.51 l=4.51
+* Both halves are MIM, so the fast division of a rail step follows the capacitor corner. The split
+* is set so that VTH takes the same share of a rail step as RAMP does with CMP high, from 0.5 to
+* 40 ns after it, with the top leg's body capacitance and the comparator's input counted.
+XCVU VTH VDD sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
+XCVD VTH VSS sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 
 * estimated wire load
 Cw_vth VTH VSS 3f

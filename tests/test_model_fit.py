@@ -27,6 +27,30 @@ def test_integral_mean_and_crossing_of_a_ramp():
         model.crossing(time, ramp, 0.0, rising=False)
 
 
+def test_fast_share_inverts_a_one_pole_tap():
+    fast, settled, tau = 0.46, 0.40, 8e-9
+    start, stop = model.SHARE_WINDOW
+    times = [start + (stop - start) * n / 2000 for n in range(2001)]
+    answer = [settled + (fast - settled) * math.exp(-t / tau) for t in times]
+    moved = model.mean(times, answer, start, stop)
+    assert model.fast_share(moved, settled, tau) == pytest.approx(fast, rel=1e-5)
+    # a tap that dips under its division reads a fast share below it
+    below = model.fast_share(settled - 0.01, settled, tau)
+    assert below < settled - 0.01
+    assert model.fast_share(settled, settled, tau) == pytest.approx(settled)
+
+
+@pytest.mark.parametrize("moved, settled, tau, window", [
+    (float("nan"), 0.4, 8e-9, model.SHARE_WINDOW),
+    (0.41, 0.4, 0.0, model.SHARE_WINDOW),
+    (0.41, 0.4, 8e-9, (7.5e-9, 1.5e-9)),
+    (0.9, 0.4, 8e-9, model.SHARE_WINDOW),
+])
+def test_fast_share_refuses_garbled_input(moved, settled, tau, window):
+    with pytest.raises(SimulationError):
+        model.fast_share(moved, settled, tau, window)
+
+
 def test_edges_from_two_slopes():
     # a decision that takes 6 mV of overdrive and then 9 ns
     rising_delay = lambda slope: 6e-3 / slope + 9e-9

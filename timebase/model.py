@@ -113,6 +113,22 @@ STEP = 0.05
 STEP_AT = 3.4e-6
 EDGE = 20e-9
 
+# the open tap's share of a rail step is read over this window, from the middle of the step's edge
+SHARE_WINDOW = (1.5e-9, 7.5e-9)
+
+
+def fast_share(moved, settled, tau, window=SHARE_WINDOW):
+    """The fast division of a one-pole tap (vth_up in the model) whose answer to a rail step,
+    settled + (fast - settled) exp(-t / tau), averages to moved over the window."""
+    start, stop = window
+    if not all(math.isfinite(value) for value in (moved, settled, tau)) or tau <= 0 or not 0 <= start < stop:
+        raise SimulationError(f"tap share: bad input (moved {moved}, settled {settled}, tau {tau}, window {window})")
+    weight = tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))
+    fast = settled + (moved - settled) / weight
+    if not 0 <= fast <= 1:
+        raise SimulationError(f"tap share: fast division {fast:.3f} outside 0 to 1")
+    return fast
+
 
 def band_pass(time, response):
     """Least-squares fit of a supply step's response to static (1 - e^-t/slow) + dynamic (e^-t/slow - e^-t/fast).
@@ -148,11 +164,13 @@ def charge(header, netlist, supply, tap_open, rth, folder):
     (Path(folder) / "top.spice").write_text(open_top(keep_timing_cap=True))
     params = {"supply": supply, "tap": tap_open, "apart": 0.1, "step": STEP}
     run_deck(deck("charge.sp", header, netlist, params, '.include "top.spice"'), folder)
-    names = ["ramp_low_a", "ramp_high_a", "tap_low_a", "tap_high_a", "supply_a", "clk_low_v", "clk_high_v"]
+    names = ["ramp_low_a", "ramp_high_a", "tap_low_a", "tap_high_a", "supply_a", "clk_low_v", "clk_high_v",
+             "clk_low_open_v", "clk_high_open_v"]
     names += [f"{node}_{phase}_{way}_a" for node in ("ramp", "tap", "pair") for phase in ("low", "high")
               for way in ("up", "down")]
     found = figures(folder, names)
-    if found["clk_low_v"] > 0.1 * supply or found["clk_high_v"] < 0.9 * supply:
+    if max(found["clk_low_v"], found["clk_low_open_v"]) > 0.1 * supply or \
+            min(found["clk_high_v"], found["clk_high_open_v"]) < 0.9 * supply:
         raise SimulationError(f"{folder}: CMP not held in each state")
 
     rate = STEP / EDGE
@@ -168,19 +186,23 @@ def charge(header, netlist, supply, tap_open, rth, folder):
     for phase in ("low", "high"):
         fit[f"cpair_{phase}"] = -fit[f"cpair_{phase}"]
 
-    # Charge that a 1 ns supply step puts into each forced node within 3 ns, less the divider's own
-    # resistive share on VTH, gives the share of each node's capacitance that follows VDD.
-    time, ramp_low, ramp_high, tap_low, tap_high = read_columns(Path(folder) / "step.txt", 5)
+    # Charge that a 1 ns supply step puts into the forced RAMP within 3 ns gives the share of its
+    # capacitance that follows VDD.
+    time, ramp_low, ramp_high, _, _, tap_low, tap_high = read_columns(Path(folder) / "step.txt", 7)
     before = (STEP_AT - 100e-9, STEP_AT)
     window = (STEP_AT - 0.05e-9, STEP_AT + 3e-9)
-    divider_share = tap_open / supply * STEP / rth * (window[1] - STEP_AT - 0.5e-9)
-    for values, name, capacitance, extra in (
-            (ramp_low, "up_low", fit["ct_low"], 0), (ramp_high, "up_high", fit["ct_high"], 0),
-            (tap_low, "vth_up_low", fit["cvth_low"], divider_share),
-            (tap_high, "vth_up_high", fit["cvth_high"], divider_share)):
+    for values, name, capacitance in ((ramp_low, "up_low", fit["ct_low"]), (ramp_high, "up_high", fit["ct_high"])):
         base = mean(time, values, *before)
-        pushed = integral(time, [v - base for v in values], *window) - extra
+        pushed = integral(time, [v - base for v in values], *window)
         fit[name] = pushed / (STEP * capacitance)
+
+    # VTH's fast division from the open tap's move. A charge read at the forced tap misses the string's
+    # own capacitance, which reaches the tap through the resistors over some 10 ns.
+    middle = STEP_AT + 0.5e-9
+    for values, phase in ((tap_low, "low"), (tap_high, "high")):
+        base = mean(time, values, *before)
+        moved = (mean(time, values, middle + SHARE_WINDOW[0], middle + SHARE_WINDOW[1]) - base) / STEP
+        fit[f"vth_up_{phase}"] = fast_share(moved, tap_open / supply, rth * fit[f"cvth_{phase}"])
 
     # slow answer of I_C and I_D, from 4 ns after the step
     for values, name, sign in ((ramp_low, "ic", 1), (ramp_high, "id", -1)):
