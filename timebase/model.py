@@ -188,7 +188,7 @@ def charge(header, netlist, supply, tap_open, rth, folder):
 
     # Charge that a 1 ns supply step puts into the forced RAMP within 3 ns gives the share of its
     # capacitance that follows VDD.
-    time, ramp_low, ramp_high, _, _, tap_low, tap_high = read_columns(Path(folder) / "step.txt", 7)
+    time, ramp_low, ramp_high, tap_low, tap_high = read_columns(Path(folder) / "step.txt", 5)
     before = (STEP_AT - 100e-9, STEP_AT)
     window = (STEP_AT - 0.05e-9, STEP_AT + 3e-9)
     for values, name, capacitance in ((ramp_low, "up_low", fit["ct_low"]), (ramp_high, "up_high", fit["ct_high"])):

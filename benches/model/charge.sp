@@ -76,9 +76,9 @@ meas tran tap_low_down_a avg i(Vvl) from=3.103u to=3.117u
 meas tran tap_high_up_a avg i(Vvh) from=2.903u to=2.917u
 meas tran tap_high_down_a avg i(Vvh) from=3.103u to=3.117u
 
-* the currents and the open taps through the supply step
+* the ramp currents and the open taps through the supply step
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt i(Vrl) i(Vrh) i(Vvl) i(Vvh) v(VTHLO) v(VTHHO)
+wrdata step.txt i(Vrl) i(Vrh) v(VTHLO) v(VTHHO)
 .endc
 .end
