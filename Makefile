@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/timebase.toml
 SIM_DIR := build/signoff/timebase.sim.osc/spec/osc/tt
 
-.PHONY: sim check test signoff layout layout-plots extract tables plots review results clean crossings trim-sweep railstep-scan loop-delay ripple-sweep curves
+.PHONY: sim check test signoff layout layout-plots extract tables plots review results clean crossings trim-sweep railstep-scan loop-delay ripple-sweep ripple-near-sweep curves
 
 DEPS := build/.requirements
 
@@ -69,6 +69,10 @@ loop-delay: extract
 # the model's long ripple sweep at the three corners, with the transistors at 2.9 MHz
 ripple-sweep: extract
 	$(PYTHON) tools/ripple_sweep.py
+
+# the ripple near the clock on the transistors, 0.94 to 1.06 f0, at ss_cold and at tt untrimmed and trimmed
+ripple-near-sweep: extract
+	$(PYTHON) tools/ripple_near_sweep.py --point ss_cold:32 --point tt:32 --point tt:41 -j 8
 
 review: $(DEPS)
 	$(PYTHON) tools/review.py

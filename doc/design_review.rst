@@ -218,8 +218,8 @@ diagnostic runs changed the netlist in ways that are not designs (ideal capacito
 mirror lines, an ideal buffer in front of the comparator's INN, the first-stage mirror swapped to
 nfet_01v8_lvt) to separate the causes. A reviewer who had no part in the revision then read the
 plan and the netlists and worked cases by hand, which gave rows T6 to T8. Figures are from the runs
-that each row names, made on 2026-12-24, and for rows T3 to T7 and T9 on 2026-12-25 with the folded
-comparator.
+that each row names, made on 2026-12-24, for rows T3 to T7 and T9 on 2026-12-25 with the folded
+comparator, and for row T11 on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +319,11 @@ comparator.
      - Low clamp drawn from XM. The string's top leg sits in an n-well on VDD, and the tap split is
        35 / 53 fF.
      - Row ripple_near_clock, signoff/timebase.toml.
+   * - T11
+     - Ripple at 0.955 to 0.97 f0 landed in both decisions, 1.64% at ss_cold.
+     - Blocks ripple
+     - A 6.5 fF plate from D to VSS balances the first-stage mirror.
+     - Row ripple_near_clock, ``make ripple-near-sweep``.
 
 Review runs
 -----------

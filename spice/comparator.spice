@@ -87,6 +87,13 @@ XMFC FN FN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * without it, because its three poles lie close together.
 XCM X Y sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 
+* mirror balance, about 6.5 fF
+* X carries more capacitance to VSS-side nodes than D (the Miller capacitor, the fold cascodes' and
+* clamps' wiring). On a rail step inside a decision the mirror then left X short of charge, XM2
+* conducted harder and Y ran ahead. A plate on D evens the two sides. A larger one slows D and
+* raises X's overshoot.
+XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+
 * third stage
 * 1.07 uA/um at L=0.15, gm/ID 20, tt_27, three copies of XMR3
 XM3A ZC Y VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
