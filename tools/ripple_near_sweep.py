@@ -79,13 +79,11 @@ def one(point, clocks, reuse=False):
     corner, code, ratio = point
     folder = OUT / f"{corner}_{code}_{ratio:.4f}"
     try:
-        if reuse and (folder / "ripple_near.txt").is_file():
-            reference, peak = wave_ripple_deviation(read_wrdata(folder / "ripple_near.txt"), RIPPLE_START)
-            return {"reference_ns": reference * 1e9, "deviation_pct": 100 * peak}
-        ripple = clocks[(corner, code)] * ratio
-        text = deck(corner, code)[1].replace("alterparam ripple_mhz = $&rip_mhz",
-                                             f"alterparam ripple_mhz = {ripple:.9g}")
-        run_deck(text, folder)
+        if not (reuse and (folder / "ripple_near.txt").is_file()):
+            ripple = clocks[(corner, code)] * ratio
+            text = deck(corner, code)[1].replace("alterparam ripple_mhz = $&rip_mhz",
+                                                 f"alterparam ripple_mhz = {ripple:.9g}")
+            run_deck(text, folder)
         reference, peak = wave_ripple_deviation(read_wrdata(folder / "ripple_near.txt"), RIPPLE_START)
     except (SimulationError, MeasurementError) as error:
         print(f"{corner} code {code} ratio {ratio}: {error}", file=sys.stderr)
